@@ -1,0 +1,89 @@
+* ------------------------------------------------------------------------------
+* wakecmp.spice  wake comparator with time-qualified ready
+* ------------------------------------------------------------------------------
+.subckt wakecmp VOUT INP INM ICMP TRST WAKE HYS READY VSS
+
+* ---- bias -----------------------------------------------------------------------
+XMB  ICMP ICMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- preamp ---------------------------------------------------------------------
+* W*L of 2 um2 keeps the pair's 1 sigma offset near 4 mV at the input and its gate
+* load on TAP near 12 fF, which bounds the divider lag.
+XMT  TL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM1  PD   INP  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM2  PA   INM  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3  PD   PD   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4  PA   PD   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- gain stage -----------------------------------------------------------------
+* XM5 matches the load, so at balance it carries the same current as XM6 sinks.
+XM5  SO   PA   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM6  SO   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- current-starved inverter ---------------------------------------------------
+* Both rails are limited to mirror currents, so SO resting mid-rail (VOUT held at
+* the threshold during trim) draws nA, not the uA of a plain inverter.
+XM7  WS   PD   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM8  WK   SO   WS   VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM9  WK   SO   WN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XM10 WN   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ---- ready timer ----------------------------------------------------------------
+* About ICMP/2 charges RD (24 fF) to VOUT/2 in some 0.5 us at the ss_cold current;
+* a slower reference only delays it. XMRL passes the timer current only once VREF
+* (INM) is above about 0.45 V, so the start-up overshoot of the reference current
+* cannot rush RD.
+XMR1 RL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRL RP   INM  RL  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMR2 RP   RP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMR3 RD   RP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCRD RD   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+
+* ---- ready reset ----------------------------------------------------------------
+* Needs no bias. PK holds the peak of VOUT (XMPK has its well on PK, so PK does
+* not follow VOUT down). When VOUT falls more than a threshold below PK, XMQ
+* dumps PK's charge onto RG and XMK empties RD. XMG, long and weak, clears RG
+* only once VOUT is back above about 0.7 V.
+XMPK PK   PK   VOUT PK  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCPK PK   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XMQ  RG   VOUT PK  PK   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMK  RD   RG   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMG  RG   VOUT VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- ready buffer ---------------------------------------------------------------
+XMA1 RB   RD   VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA2 RB   RD   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMA3 READY RB  VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+XMA4 READY RB  VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- reset input ----------------------------------------------------------------
+XMC1 TB   TRST VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMC2 TB   TRST VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- output gating --------------------------------------------------------------
+* NW = NAND(WK, READY, TB)
+XMN1 NW   WK    VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN2 NW   READY VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN3 NW   TB    VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN4 NW   WK    NS1  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+XMN5 NS1  READY NS2  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+XMN6 NS2  TB    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+
+* ---- outputs --------------------------------------------------------------------
+* WAKE drives one inv_1 and 20 fF; HYS has its own inverter to keep that load off NW.
+XMW1 WAKE NW    VOUT VOUT sky130_fd_pr__pfet_01v8     w=1.26 l=0.15 ad=0.37 as=0.37 pd=3.1 ps=3.1
+XMW2 WAKE NW    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.52 ps=2.52
+XMH1 HYS  NW    VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMH2 HYS  NW    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- wire loads -----------------------------------------------------------------
+* wire load
+CW1 PA   VSS 1f
+* wire load
+CW2 SO   VSS 1f
+* wire load
+CW3 RD   VSS 2f
+* wire load
+CW4 NW   VSS 1f
+
+.ends wakecmp
