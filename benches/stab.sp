@@ -1,6 +1,22 @@
 stab: loop gain of the follower and of the limiter's regulating loop
 
 * ---- follower loop ------------------------------------------------------------
+* The follower's inverting input is tied to its output inside the cell, so the loop
+* cannot be opened at a pin. VFLA injects in series with IN, and the loop gain is
+* recovered from the closed-loop gain H as T = H/(1 - H), exact for a unity-feedback
+* loop. The load is the real one, rect's RC and shunt gate, with RF quiet.
+.include benches/rfsource.spice
+
+VFLD   fol_v    0         {vdd}
+XFLI   fol_v    fol_ref   fol_rep  fol_cmp  fol_lim  0  iref
+RFLC   fol_cmp  0         1meg
+RFLL   fol_lim  0         1meg
+XFLR   fol_rep  0         replica
+VFLA   fol_in   fol_rep   DC 0 AC 1
+XFLF   fol_v    fol_in    fol_vb   0  follower
+XFLT   fol_rf   fol_vb    fol_v    0  rect
+XFLS   fol_rf   0         rfsource dbm=-60 ton=1 toff=2
+CFLW   fol_rf   0         20f
 * ---- end follower loop --------------------------------------------------------
 
 * ---- limiter loop -------------------------------------------------------------
@@ -53,6 +69,25 @@ XLTF  lim_tf  0       cstore
 .control
 set num_threads=1
 * ---- follower analysis ----
+op
+let fol_vb_mv = v(fol_vb)*1e3
+let fol_offset_mv = (v(fol_vb) - v(fol_rep))*1e3
+echo "fol_vb_mv = $&fol_vb_mv"
+echo "fol_offset_mv = $&fol_offset_mv"
+ac dec 40 1k 1g
+let fol_h    = v(fol_vb)/v(fol_in)
+let fol_t    = fol_h/(1 - fol_h)
+let fol_db   = db(fol_t)
+let fol_ph   = 180/pi*cph(fol_t)
+let fol_gate = db(v(xflt.g1)/v(fol_in))
+meas ac fol_dc_db find fol_db at=1k
+meas ac fol_ugf   when fol_db=0
+meas ac fol_phu   find fol_ph at=fol_ugf
+meas ac fol_f3db  when fol_gate=-3
+let pm_deg = 180 + fol_phu
+let fol_tau_us = 1e6/(2*pi*fol_f3db)
+echo "pm_deg = $&pm_deg"
+echo "fol_tau_us = $&fol_tau_us"
 * ---- end follower analysis ----
 * ---- limiter analysis ----
 * The operating point is printed so that a wrong one (reference off, clamp idle)

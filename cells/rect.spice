@@ -1,0 +1,49 @@
+* ------------------------------------------------------------------------------
+* rect.spice  three-stage Dickson rectifier with compensated shunt
+* ------------------------------------------------------------------------------
+.subckt rect RF VB VOUT VSS
+
+* ---- stage 1, on the substrate ---------------------------------------------------
+* The shunt gate is held just below threshold from VB through RG and CG.
+XMS1  P1   G1  VSS  VSS   sky130_fd_pr__nfet_01v8_lvt  w=15  l=0.15  nf=6  ad=2.17  as=2.9   pd=16.7  ps=22.3
+XMD1  P1   P1  S1   VSS   sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.35  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.2
+XC1   P1   RF     sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+XCS1  S1   VSS    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+
+* ---- stages 2 and 3, deep n-well on VOUT, body on anode --------------------------
+* The cathode takes the shared middle diffusion, since the anode junction is shorted.
+XMS2  P2   S1  S1   S1    sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.35  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.2
+XMD2  S2   P2  P2   P2    sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.35  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.2
+XC2   P2   RF     sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+XCS2  S2   VSS    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+
+XMS3  P3   S2  S2   S2    sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.35  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.2
+XMD3  VOUT P3  P3   P3    sky130_fd_pr__nfet_01v8_lvt  w=8   l=0.35  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.2
+XC3   P3   RF     sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+
+* ---- shunt gate filter -----------------------------------------------------------
+XRG   VB   G1  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=6.7
+XCG   G1   VSS    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
+
+* ---- well junctions --------------------------------------------------------------
+* Schematic only, since extraction does not return them. The kit's pw2dn and ps2dn
+* models carry a near-zero series resistance that stalls ngspice's transient, so
+* pd2nw_05v5 (same polarity, rs_int=0) stands in at the drawn areas. It overstates the
+* junction capacitance about twofold for the p-wells and threefold for the deep n-well.
+XJPS1 S1   VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=35   perim=24  rs_int=0
+XJPP2 P2   VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=35   perim=24  rs_int=0
+XJPS2 S2   VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=35   perim=24  rs_int=0
+XJPP3 P3   VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=35   perim=24  rs_int=0
+XJDNW VSS  VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=340  perim=74  rs_int=0
+
+* ---- wire loads ------------------------------------------------------------------
+* Coupling capacitors have their M3 bottom plate on RF (1% to substrate).
+CWRF  RF   VSS  15f
+CWP1  P1   VSS  5f
+CWP2  P2   VSS  4f
+CWP3  P3   VSS  4f
+CWS1  S1   VSS  3f
+CWS2  S2   VSS  3f
+CWG1  G1   VSS  3f
+
+.ends rect
