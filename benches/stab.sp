@@ -15,7 +15,7 @@ XFLR   fol_rep  0         replica
 VFLA   fol_in   fol_rep   DC 0 AC 1
 XFLF   fol_v    fol_in    fol_vb   0  follower
 XFLT   fol_rf   fol_vb    fol_v    0  rect
-XFLS   fol_rf   0         rfsource dbm=-60 ton=1 toff=2
+XFLS   fol_rf   0         rfsource dbm=-60 ton=1 toff=1.5
 CFLW   fol_rf   0         20f
 * ---- end follower loop --------------------------------------------------------
 

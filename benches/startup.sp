@@ -15,7 +15,7 @@ VIRS   IREPS  VREPS 0
 XREPS  VREPS  0  replica
 XFOLS  VOUTS  VREPS VBS   0  follower
 XRECS  RFS    VBS   VOUTS 0  rect
-XSRCS  RFS    0  rfsource dbm=-60 ton=1 toff=2
+XSRCS  RFS    0  rfsource dbm=-60 ton=1 toff=1.5
 CWRFS  RFS    0  20f
 RCMPS  ICMPS  0  1meg
 RLIMS  ILIMS  0  1meg
@@ -28,7 +28,7 @@ VIRR   IREPR  VREPR 0
 XREPR  VREPR  0  replica
 XFOLR  VOUTR  VREPR VBR   0  follower
 XRECR  RFR    VBR   VOUTR 0  rect
-XSRCR  RFR    0  rfsource dbm=-60 ton=1 toff=2
+XSRCR  RFR    0  rfsource dbm=-60 ton=1 toff=1.5
 CWRFR  RFR    0  20f
 RCMPR  ICMPR  0  1meg
 RLIMR  ILIMR  0  1meg
