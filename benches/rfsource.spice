@@ -1,14 +1,19 @@
 * ------------------------------------------------------------------------------
 * rfsource.spice  50 ohm 433 MHz burst source and board L-match
 * ------------------------------------------------------------------------------
-.subckt rfsource RF VSS params: dbm=-10 ton=100n toff=1
+.subckt rfsource RF VSS params: dbm=-10 ton=100n toff=1 ton2=10 toff2=11 ton3=12 toff3=13 dbm2=-10 tstep=1
 
 * ---- burst generator -------------------------------------------------------------
 * Open-circuit peak of 0.2 V at -10 dBm available; the envelope ramps over 10 ns
-* centred on ton and toff.
+* centred on ton and toff, and likewise for a second and a third burst. The power
+* steps from dbm to dbm2 over 10 ns at tstep.
 .param vpeak = {0.2*pow(10, (dbm + 10)/20)}
-VENV  ENV  VSS  pwl(0 0 {ton - 5n} 0 {ton + 5n} 1 {toff - 5n} 1 {toff + 5n} 0)
-BGEN  GEN  VSS  V = {vpeak}*v(ENV)*sin(2*pi*433e6*time)
+.param vpeak2 = {0.2*pow(10, (dbm2 + 10)/20)}
+VENV  ENV  VSS  pwl(0 0 {ton - 5n} 0 {ton + 5n} 1 {toff - 5n} 1 {toff + 5n} 0
++                    {ton2 - 5n} 0 {ton2 + 5n} 1 {toff2 - 5n} 1 {toff2 + 5n} 0
++                    {ton3 - 5n} 0 {ton3 + 5n} 1 {toff3 - 5n} 1 {toff3 + 5n} 0)
+VAMP  AMP  VSS  pwl(0 {vpeak} {tstep - 5n} {vpeak} {tstep + 5n} {vpeak2})
+BGEN  GEN  VSS  V = v(AMP)*v(ENV)*sin(2*pi*433e6*time)
 RSRC  GEN  N1   50
 
 * ---- L-match ---------------------------------------------------------------------

@@ -1,0 +1,87 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# bursts.py  false-wake cases after a 27 C trim
+# ------------------------------------------------------------------------------
+import sys
+
+import macro
+import measure
+
+# WAKE may rise only once VOUT is inside the trimmed threshold window.
+WINDOW_FLOOR = 1.16
+
+# VOUT forced through 1 kohm: a burst that ends at 1.10 V and decays to 0.4 V,
+# then a second rise that stalls at 1.12 V
+STALL = [(0, 0), (0.8e-6, 1.10), (1.0e-6, 1.10), (3.0e-6, 0.40), (3.8e-6, 1.12), (10e-6, 1.12)]
+
+# three -10 dBm bursts, the gaps leaving VOUT near 0.9 V and then near 0.3 V
+BURSTS = {"ton": 0.1e-6, "toff": 2.6e-6, "ton2": 3.2e-6, "toff2": 5.0e-6, "ton3": 7.0e-6, "toff3": 8.8e-6}
+
+
+def forced_deck(run):
+    return f"""* trim at 27 C, then VOUT forced through an ending burst and a stall
+{macro.trim_circuit(run, ramps=(STALL,))}
+.save v(VOUT) v(WAKE) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(DONE) v(RANGE)
+.control
+{macro.trim_control()}
+alterparam strapped = 1
+reset
+option temp={run.temp:g}
+tran 10n {STALL[-1][0]:g} uic
+wrdata stall.txt v(VOUT) v(WAKE)
+.endc
+.end
+"""
+
+
+def bursts_deck(run, code):
+    timing = " ".join(f"{name}={time:g}" for name, time in BURSTS.items())
+    return f"""* three -10 dBm bursts on the macro at trim code {code}
+{run.includes(macro.ROOT / "benches/rfsource.spice", run.kit_inverter())}
+XDUT   RF VOUT WAKE TRIM3 TRIM2 TRIM1 TRIM0 TRST 0 intwake
+XSRC   RF 0 rfsource dbm=-10 {timing}
+BLOAD  VOUT 0 I = {{2u*tanh(v(VOUT)/0.05)}}
+XWINV  WAKE 0 0 VOUT VOUT WAKEB sky130_fd_sc_hd__inv_1
+CWAKE  WAKE 0 20f
+CWAKEB WAKEB 0 2f
+{macro.straps(code)}
+.save v(VOUT) v(WAKE)
+.control
+tran 0.1n {BURSTS["toff3"]:g} 0 0.05n uic
+wrdata bursts.txt v(VOUT) v(WAKE)
+.endc
+.end
+"""
+
+
+def false_wakes(path):
+    """Rising WAKE edges at a VOUT below the trimmed window."""
+    waves = measure.read_wrdata(path, ["vout", "wake"])
+    rises, _ = measure.logic_edges(waves["time"], waves["wake"], waves["vout"])
+    levels = [float(measure.np.interp(time, waves["time"], waves["vout"])) for time in rises]
+    early = int(measure.logic_high(waves["wake"][:1], waves["vout"][:1])[0])
+    return early + sum(level < WINDOW_FLOOR for level in levels), max(waves["vout"])
+
+
+def main():
+    run = macro.Run()
+    run.link_tester()
+    text = run.simulate("stall", forced_deck(run))
+    code, _ = macro.trim_result(text)
+    count, _ = false_wakes(run.folder / "stall.txt")
+    print(f"code = {code}")
+    print(f"false_wakes = {count}")
+
+    run.simulate("bursts", bursts_deck(run, code), minutes=15)
+    count, _ = false_wakes(run.folder / "bursts.txt")
+    waves = measure.read_wrdata(run.folder / "bursts.txt", ["vout", "wake"])
+    for name in ("ton2", "ton3"):
+        print(f"vout_at_{name}_v = {measure.np.interp(BURSTS[name], waves['time'], waves['vout']):.4f}")
+    print(f"false_wakes = {count}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (macro.BenchError, measure.MeasureError) as error:
+        sys.exit(f"bursts: {error}")

@@ -1,0 +1,171 @@
+# ------------------------------------------------------------------------------
+# macro.py  decks and ngspice runs of the command benches
+# ------------------------------------------------------------------------------
+"""Shared pieces of the command benches: the run folder, the decks' common lines and ngspice."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+TESTER = ROOT / "build/trim_sar.vvp"
+
+# ngspice lines that void a run, after the kit's own warnings are left aside
+FAILURES = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
+                      r"unable to open|no such command|could not find a valid modelname|singular matrix", re.I | re.M)
+
+
+class BenchError(Exception):
+    """The bench could not run or could not measure; the command must fail."""
+
+
+# ---- run folder ----------------------------------------------------------------
+
+class Run:
+    """One corner's run, as signoff describes it in SIGNOFF_* variables."""
+
+    def __init__(self):
+        needed = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")
+        if missing := [name for name in needed if not os.environ.get(name)]:
+            raise BenchError(f"{', '.join(missing)} not set: run this bench through signoff")
+        self.folder = Path(os.environ["SIGNOFF_DIR"])
+        self.header = Path(os.environ["SIGNOFF_HEADER"])
+        self.netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        self.temp = float(os.environ["SIGNOFF_TEMP"])
+        self.corner = os.environ.get("SIGNOFF_CORNER", "")
+
+    def kit_inverter(self):
+        """The kit's inv_1 alone, copied into the run folder, since the whole library parses slowly."""
+        text = KIT_CELLS.read_text()
+        found = re.search(r"(?ms)^\.subckt sky130_fd_sc_hd__inv_1 .*?^\.ends", text)
+        if not found:
+            raise BenchError(f"sky130_fd_sc_hd__inv_1 is not in {KIT_CELLS}")
+        path = self.folder / "inv_1.spice"
+        path.write_text(found[0] + "\n")
+        return path
+
+    def link_tester(self):
+        """Put the compiled trim logic in the run folder, because ngspice lowers the case of sim_args."""
+        if not TESTER.is_file():
+            raise BenchError(f"{TESTER} is missing: run 'make build/trim_sar.vvp' first")
+        place = self.folder / "trim_sar.vvp"
+        place.unlink(missing_ok=True)
+        place.symlink_to(TESTER)
+
+    def includes(self, *extra):
+        files = [self.header, self.netlist, ROOT / "cells/intwake.spice", *extra]
+        return "\n".join(f'.include "{path}"' for path in files)
+
+    def simulate(self, name, deck, minutes=12):
+        """Run one deck in the run folder and return its log; any ngspice failure raises."""
+        path = self.folder / f"{name}.sp"
+        path.write_text(deck)
+        log = self.folder / f"{name}.log"
+        try:
+            done = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, capture_output=True, text=True,
+                                  timeout=60 * minutes)
+        except subprocess.TimeoutExpired:
+            raise BenchError(f"{name}: ngspice ran past {minutes} minutes") from None
+        text = done.stdout + done.stderr
+        log.write_text(text)
+        if done.returncode != 0 or (bad := FAILURES.search(text)):
+            reason = bad[0].strip() if done.returncode == 0 else f"exit code {done.returncode}"
+            raise BenchError(f"{name}: ngspice failed ({reason}); see {log}")
+        return text
+
+
+# ---- bench environment ---------------------------------------------------------
+
+def macro_environment(load="2u"):
+    """The whole macro with its RF source, the 2 uA load with compliance and WAKE's gate load."""
+    return f"""
+XDUT   RF VOUT WAKE TRIM3 TRIM2 TRIM1 TRIM0 TRST 0 intwake
+XSRC   RF 0 rfsource dbm={{dbm}} ton={{ton}} toff={{toff}}
+BLOAD  VOUT 0 I = {{{load}*tanh(v(VOUT)/0.05)}}
+XWINV  WAKE 0 0 VOUT VOUT WAKEB sky130_fd_sc_hd__inv_1
+CWAKE  WAKE 0 20f
+CWAKEB WAKEB 0 2f
+"""
+
+
+def straps(code):
+    """Fuse straps of a trim code: each TRIM pin tied to VOUT or to VSS."""
+    lines = []
+    for bit in range(4):
+        level = "VOUT" if code >> bit & 1 else "0"
+        lines.append(f"RSTRAP{bit} TRIM{bit} {level} 1")
+    return "\n".join(lines + ["RSTRAPT TRST 0 1"])
+
+
+# ---- trim ----------------------------------------------------------------------
+
+TRIM_STOP = 52e-6
+TRIM_READ = 51e-6
+
+# threshold ramps after the trim: start-up to 1.00 V, then 10 mV/us up and down
+RAMP = [(0, 0), (2e-6, 1.0), (6e-6, 1.0), (51e-6, 1.45), (53e-6, 1.45), (100e-6, 0.98)]
+RAMP_UP_END = 53e-6
+RAMP_SETTLED = 5.5e-6
+
+
+def trim_circuit(run, ramps=(RAMP,)):
+    """The macro at 27 C with VOUT forced and the trim logic as tester.
+
+    The pins go to the tester while strapped = 0 and to fuse straps of b3..b0
+    once strapped = 1, so that a trim and the ramps after it share one session
+    and one mismatch draw. Once strapped, VOUT follows the ramp numbered by
+    the parameter ramp.
+    """
+    sources = "\n".join(f"VRAMP{k} RAMP{k} 0 PWL({' '.join(f'{time:g} {volts:g}' for time, volts in ramp)})"
+                        for k, ramp in enumerate(ramps))
+    chosen = "v(RAMP0)"
+    for k in range(1, len(ramps)):
+        chosen = f"(ramp > {k - 0.5} ? v(RAMP{k}) : {chosen})"
+    return f"""{run.includes(ROOT / "benches/rfsource.spice", ROOT / "benches/sar_tester.spice", run.kit_inverter())}
+.param dbm=-60 ton=1 toff=2 strapped=0 ramp=0 b3=0 b2=0 b1=0 b0=0
+XDUT    RF VOUT WAKE TRIM3 TRIM2 TRIM1 TRIM0 TRST 0 intwake
+XSRC    RF 0 rfsource dbm={{dbm}} ton={{ton}} toff={{toff}}
+XWINV   WAKE 0 0 VOUT VOUT WAKEB sky130_fd_sc_hd__inv_1
+CWAKE   WAKE 0 20f
+CWAKEB  WAKEB 0 2f
+
+* tester
+* The search starts at 5 us, once READY is up from the forced start.
+XTESTER WAKE TEST3 TEST2 TEST1 TEST0 TESTR DONE RANGE FORCE 0 sartester tstart=5u
+{sources}
+BFORCE  FORCE 0 V = strapped > 0.5 ? {chosen} : 1.2
+RFORCE  FORCE VOUT 1k
+BPIN3   PIN3 0 V = strapped > 0.5 ? b3*v(VOUT) : v(TEST3)
+BPIN2   PIN2 0 V = strapped > 0.5 ? b2*v(VOUT) : v(TEST2)
+BPIN1   PIN1 0 V = strapped > 0.5 ? b1*v(VOUT) : v(TEST1)
+BPIN0   PIN0 0 V = strapped > 0.5 ? b0*v(VOUT) : v(TEST0)
+BPINR   PINR 0 V = strapped > 0.5 ? 0 : v(TESTR)
+RPIN3   PIN3 TRIM3 1k
+RPIN2   PIN2 TRIM2 1k
+RPIN1   PIN1 TRIM1 1k
+RPIN0   PIN0 TRIM0 1k
+RPINR   PINR TRST 1k
+"""
+
+
+def trim_control():
+    """Control lines of the 27 C trim; they leave b3..b0 set to the code found."""
+    lines = ["option temp=27", f"tran 20n {TRIM_STOP} uic"]
+    for pin in ("trim3", "trim2", "trim1", "trim0", "done", "range"):
+        lines.append(f"meas tran {pin} find v({pin}) at={TRIM_READ}")
+    for bit in range(4):
+        lines += [f"let bit{bit} = trim{bit} gt 0.6", f"alterparam b{bit} = $&bit{bit}"]
+    return "\n".join(lines)
+
+
+def trim_result(text):
+    """(code, range flag) from the printed pins of a trim; a trim that never finished fails."""
+    import measure
+
+    pins = measure.read_printed(text, ["trim3", "trim2", "trim1", "trim0", "done", "range"])
+    if pins["done"] < 0.6:
+        raise BenchError("the trim logic never raised done")
+    code = measure.code_from_pins([pins[f"trim{bit}"] for bit in (3, 2, 1, 0)], 1.2)
+    return code, int(pins["range"] > 0.6)

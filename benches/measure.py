@@ -1,0 +1,148 @@
+# ------------------------------------------------------------------------------
+# measure.py  waveform figures for the command benches
+# ------------------------------------------------------------------------------
+"""Edges, thresholds and settled values taken from ngspice's wrdata tables."""
+
+import math
+from pathlib import Path
+
+import numpy as np
+
+# WAKE counts as high above half of VOUT, and never below this level, because
+# no load gate reads a level under 0.3 V as a one.
+LOGIC_FLOOR = 0.3
+
+
+class MeasureError(Exception):
+    """The waveform is missing, garbled or too short to give the figure."""
+
+
+# ---- reading -------------------------------------------------------------------
+
+def read_wrdata(path, names):
+    """Columns of a wrdata file as {name: array}, with 'time' from its first column.
+
+    wrdata writes a time column before every vector, so a file of n vectors has
+    2n columns, and every time column must be the same.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path} is not a numeric table: {error}") from None
+    if table.shape[1] != 2 * len(names) or table.shape[0] < 3:
+        raise MeasureError(f"{path} has {table.shape[1]} columns and {table.shape[0]} rows, not {2 * len(names)} columns for {names}")
+    if not np.all(np.isfinite(table)):
+        raise MeasureError(f"{path} holds values that are not finite")
+    times = table[:, 0]
+    if np.any(np.diff(times) < 0) or any(not np.array_equal(times, table[:, 2 * k]) for k in range(len(names))):
+        raise MeasureError(f"{path} has time columns that differ or run backwards")
+    columns = {"time": times}
+    columns.update({name: table[:, 2 * k + 1] for k, name in enumerate(names)})
+    return columns
+
+
+def read_printed(text, names):
+    """Values that ngspice printed as 'name = number', for each of names; a missing one fails."""
+    found = {}
+    for line in text.splitlines():
+        key, sign, rest = line.partition("=")
+        key, value = key.strip().lower(), rest.split()
+        if not sign:
+            continue
+        if key in names and value:
+            try:
+                found[key] = float(value[0])
+            except ValueError:
+                raise MeasureError(f"{key} was printed as {value[0]!r}, not a number") from None
+    if missing := [name for name in names if name not in found]:
+        raise MeasureError(f"ngspice printed no value for {', '.join(missing)}")
+    return found
+
+
+# ---- edges ---------------------------------------------------------------------
+
+def crossings(time, signal, level, edge):
+    """Times at which signal crosses level upward ('rise') or downward ('fall'), interpolated."""
+    if edge not in ("rise", "fall"):
+        raise MeasureError(f"edge is rise or fall, not {edge!r}")
+    above = np.asarray(signal) > level
+    where = np.flatnonzero(above[1:] != above[:-1])
+    times = []
+    for k in where:
+        rising = bool(above[k + 1])
+        if rising != (edge == "rise"):
+            continue
+        span = signal[k + 1] - signal[k]
+        share = (level - signal[k]) / span if span else 0.0
+        times.append(time[k] + share * (time[k + 1] - time[k]))
+    return times
+
+
+def logic_high(wake, vout):
+    """WAKE as a logic level of its own supply."""
+    return np.asarray(wake) > np.maximum(0.5 * np.asarray(vout), LOGIC_FLOOR)
+
+
+def logic_edges(time, wake, vout):
+    """(rising times, falling times) of WAKE read as logic against VOUT."""
+    level = logic_high(wake, vout).astype(float)
+    return crossings(time, level, 0.5, "rise"), crossings(time, level, 0.5, "fall")
+
+
+def settled(time, signal, start, stop):
+    """Mean of signal between start and stop, which must lie inside the record."""
+    if not time[0] <= start < stop <= time[-1] * (1 + 1e-9):
+        raise MeasureError(f"window {start:g} to {stop:g} s is outside the record ({time[0]:g} to {time[-1]:g} s)")
+    inside = (time >= start) & (time <= stop)
+    if inside.sum() < 2:
+        raise MeasureError("the window holds fewer than two points")
+    return float(np.trapezoid(signal[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+# ---- wake figures --------------------------------------------------------------
+
+def wake_figures(time, vout, wake, t_on, settle_window):
+    """Figures of one burst that starts at t_on (envelope 50% point).
+
+    The wake edge is the last rising edge of WAKE, and it counts only if WAKE
+    stays high to the end. Every rising edge before it is an early pulse, as is
+    any edge at all before t_on.
+    """
+    rises, falls = logic_edges(time, wake, vout)
+    stays = bool(logic_high(wake[-1:], vout[-1:])[0])
+    high_from_start = bool(logic_high(wake[:1], vout[:1])[0])
+    early = len(rises) - 1 if stays and rises else len(rises)
+    early += int(high_from_start)
+    figures = {
+        "wake_ok": int(stays and len(rises) == 1 and not high_from_start and rises[0] > t_on),
+        "early_wake_pulses": early,
+        "t_wake_us": (rises[-1] - t_on) * 1e6 if stays and rises else math.nan,
+        "vout_v": settled(time, vout, time[-1] - settle_window, time[-1]),
+    }
+    if stays and rises and rises[-1] < t_on:
+        figures["t_wake_us"] = math.nan
+    return figures
+
+
+def ramp_threshold(time, vout, wake, edge):
+    """VOUT at the first WAKE edge of the given direction during a ramp."""
+    rises, falls = logic_edges(time, wake, vout)
+    chosen = rises if edge == "rise" else falls
+    if not chosen:
+        raise MeasureError(f"WAKE has no {edge} edge in the ramp")
+    return float(np.interp(chosen[0], time, vout))
+
+
+def code_from_pins(levels, high):
+    """The 4-bit code from the strap levels [TRIM3, TRIM2, TRIM1, TRIM0] at logic level high."""
+    if len(levels) != 4:
+        raise MeasureError(f"a code has 4 bits, not {len(levels)}")
+    code = 0
+    for level in levels:
+        if not -0.1 * high < level < 1.1 * high or 0.2 * high < level < 0.8 * high:
+            raise MeasureError(f"a trim pin sits at {level:.3f} V, which is no logic level of {high:g} V")
+        code = 2 * code + int(level > 0.5 * high)
+    return code

@@ -1,0 +1,66 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# wake.py  trim at 27 C, then an RF burst on the macro
+# ------------------------------------------------------------------------------
+import argparse
+import sys
+
+import macro
+import measure
+
+TON = 100e-9
+
+
+# ---- trim ----------------------------------------------------------------------
+
+def trim(run):
+    """The code that the trim logic finds at 27 C, and its range flag."""
+    run.link_tester()
+    deck = f"* trim of the whole macro at 27 C\n{macro.trim_circuit(run)}\n.control\n{macro.trim_control()}\n.endc\n.end\n"
+    return macro.trim_result(run.simulate("trim", deck))
+
+
+# ---- burst ---------------------------------------------------------------------
+
+def burst_deck(run, code, dbm, stop):
+    return f"""* whole macro, RF burst at {dbm} dBm from zero state, trim code {code}
+{run.includes(macro.ROOT / "benches/rfsource.spice", run.kit_inverter())}
+.param dbm={dbm} ton={TON} toff=1
+{macro.macro_environment()}
+{macro.straps(code)}
+.save v(VOUT) v(WAKE)
+.control
+tran 0.1n {stop} 0 0.05n uic
+wrdata burst.txt v(VOUT) v(WAKE)
+.endc
+.end
+"""
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--dbm", type=float, default=-10)
+    parser.add_argument("--stop", default="6u")
+    parser.add_argument("--flag", help="also print wake_ok under this name")
+    args = parser.parse_args()
+    stop = float(args.stop.replace("u", "e-6"))
+
+    run = macro.Run()
+    code, range_error = trim(run)
+    run.simulate("burst", burst_deck(run, code, args.dbm, stop), minutes=15)
+    waves = measure.read_wrdata(run.folder / "burst.txt", ["vout", "wake"])
+    figures = measure.wake_figures(waves["time"], waves["vout"], waves["wake"], TON, settle_window=0.5e-6)
+
+    print(f"code = {code}")
+    print(f"range_error = {range_error}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    if args.flag:
+        print(f"{args.flag} = {figures['wake_ok']}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (macro.BenchError, measure.MeasureError) as error:
+        sys.exit(f"wake: {error}")

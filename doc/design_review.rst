@@ -1,0 +1,99 @@
+=====================
+intwake design review
+=====================
+
+1. Scope
+========
+
+The plan was read against the specification before design work, and the faults below were shown
+on worked cases. A second reading of the plan added the cases R2-1 and R2-2. Each row gives the
+failing case, its severity, the fix in the design and the bench or run that covers it. Figures
+and their runs are in the datasheet (README, section 3).
+
+2. Findings
+===========
+
+The findings are listed in order of severity.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 38 12 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A limiter built from threshold drops moves 0.45 to 1 V from ss_cold to ff_hot, more than the
+       window between 5 uA at 1.45 V and 200 uA at 1.90 V, and a 10 ns gate lag at 50 V/us
+       overshoots by 0.5 V.
+     - blocks limiter, vout_m10dbm
+     - Regulating clamp referred to VREF, plus a start-up clamp armed while READY is low.
+     - limit, stab (limiter_pm), limdc rows at ss_cold and ff_hot
+   * - 2
+     - With READY at 80% of the final reference current, VREF is 68 to 80 mV low, so a burst that
+       leaves VOUT at 1.12 V wakes the tag.
+     - blocks wake_clean
+     - READY is time-qualified, and WAKE and HYS stay in the rising state until READY.
+     - wake (wake_clean), bursts (false_wake_bursts) at ss_cold and ff_hot
+   * - 3
+     - Normal-mode benches ran at code 8, so ss and ff material would wake near 1.25 and 1.14 V,
+       and a saturated search passed silently.
+     - blocks the trimmed threshold in use
+     - TRIM straps valid from VOUT = 0. The wake, sens and trim benches trim at 27 C first. The
+       search has a confirming trial and range_error.
+     - wake, sens, trim, logic (range cases)
+   * - 4
+     - 2 Mohm with 1 pF and the follower's output resistance gave a 2.4 us gate time constant, so
+       the gate was 10% settled at the wake edge.
+     - blocks follower_startup
+     - Gate RC of 0.3 us or less with at least 0.5 pF.
+     - startup (follower_startup), stab (follower_pm)
+   * - 5
+     - The wake-time budget left out the divider lag, the comparator delay and the untrimmed
+       threshold, about 1.86 us at ss_cold before extraction.
+     - costs t_wake margin
+     - Budget with tap lag, comparator share, extraction share and the trimmed code.
+     - wake (t_wake) at every corner
+   * - 6
+     - 3 sigma mismatch of a 0.42 by 0.15 um shunt device against its replica is 92 mV, which
+       makes the compensated rectifier worse than the grounded one.
+     - costs the compensation benefit
+     - Shunt device and replica W times L of 1.4 um2 or more.
+     - benefit with mismatch samples, outside CI (not run yet)
+   * - 7
+     - A minimum shunt device lets the stage-1 pump node clamp near -0.55 V, and the stage-3 anode
+       reaches about 2.6 V to the substrate at 0 dBm.
+     - costs margin, latch-up hazard
+     - Stage-1 shunt sized for the 0 dBm peak, stages 2 and 3 in deep n-well with body to anode.
+     - limit (pump_node_min, device_voltage_max)
+   * - 8
+     - A static model misses the detector delay, the rectifier's own charge and the VB lag, 23 to
+       30% of the start-up time.
+     - blocks model_startup
+     - Model with Ceff, a fitted detector delay and a VB state.
+     - model (not built yet)
+   * - 9
+     - Settling to a slow VB made a whole-macro run about 5.8 min, and CI missed its 30 min aim.
+     - costs CI time
+     - Faster gate RC, preset states for settled figures, every run under 10 min.
+     - CI wall time in the datasheet
+   * - 10
+     - The current margin and the trim span had arithmetic slips.
+     - minor
+     - Corrected in the budgets.
+     - none needed
+   * - R2-1
+     - READY high and VOUT at 1.5 V, then a step to 0 dBm. The start-up clamp is released and the
+       regulating amplifier at 30 nA needs hundreds of ns to lift the shunt gate, so VOUT passes
+       1.95 V.
+     - blocks limiter in use
+     - A fast path in the limiter that stays armed while READY is high.
+     - limit (limiter_step) at every corner
+   * - R2-2
+     - After a burst, VOUT falls below the reference's working range in about 0.35 us while READY
+       and WAKE may stay stored high, so a second burst starting at 0.4 V wakes early.
+     - blocks wake_clean in use
+     - READY falls, and its delay resets, with no bias current once VOUT leaves the working range.
+     - bursts (false_wake_bursts): decay to 0.4 V and second rise
