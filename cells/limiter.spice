@@ -49,20 +49,23 @@ XMSR VOUT GR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2
 * while READY is low; otherwise the start-up ramp (1.4 V/us) would pour some
 * 3 uA through XMF into XMGR. A larger XCF catches the 0 dBm step better at
 * ss_cold but lifts GR on the slow rise after wake.
-XMFG VF   READY VOUT VOUT sky130_fd_pr__pfet_01v8    w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFG VF   READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFD VF   VF   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCF  VF   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMF  GR   VF   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- ready gating ---------------------------------------------------------------
-* While READY is low GR is held at VSS and GA one diode (XMGD, a copy of XMG5,
-* at ILIM) below VOUT. The amplifier then starts at the edge of conduction when
-* READY rises and need not slew GA down from the rail.
+* While READY is low GR is held at VSS and GA near VOUT, by XMGH and by the
+* diode XMGD (a copy of XMG5 at ILIM) through XMGP.
 XMI1 RB   READY VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI2 RB   READY VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGR GR   RB    VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGD GD   GD    VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGP GA   READY GD   VOUT sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XMGH parks GA at VOUT while READY is low. Below about 0.9 V the diode path
+* cannot follow a start-up ramp, and XMG5 then drove 10 to 17 uA into XMGR at
+* ss_cold. lvt at L 1 um, so it still switches at 0.5 V and leaks little.
+XMGH GA   READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGT GD   RB    GK   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGK GK   ILIM  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 

@@ -27,6 +27,7 @@ ones say so and stand in signoff/pending too.
 | The limiter's pfet-input amplifier could not shut the driver off above 1.6 V. | Too little headroom for the input pair. | An nfet-input pair. |
 | The clamp gate relaxed between 0.8 and 2.5 V. | Only the amplifier's 10 nA pulled it down. | A 0.5 Mohm pull-down and a two-stage driver. |
 | The start-up handover overshot to 2.24 V. | The amplifier had to slew its output from the rail when READY rose. | The amplifier output is pre-biased one diode below VOUT while READY is low, and the start-up clamp is released over about 6 us. |
+| At -10 dBm VOUT stalled between 0.6 and 1.1 V, and the wake time was 2.81 us at ss_cold (`signoff sim signoff/intwake.toml wake --corner ss_cold`). | While READY was low, the limiter's gate-parking devices were regular-threshold and too weak below about 0.9 V, so GA and VF lagged a start-up ramp and XMG5 and XMF drove 10 to 17 uA through XMGR and the shunt. | An lvt pfet (XMGH) parks GA at VOUT while READY is low, and XMFG became lvt. The drain fell to about 1 uA and the wake time at ss_cold to 1.50 us. |
 | The limiter's fast path drew 3 to 13 uA during start-up. | The fast path saw the start-up slope as an edge. | It is held off while READY is low. |
 | READY rose after 55 ns. | Gate coupling onto the timer node and the reference's start-up overshoot. | A timer capacitor, gating by VREF, and a start-up device at L 4 um (overshoot from 8 uA to 0.36 uA). |
 | READY did not reset after a burst. | The timer node followed VOUT down through its own source pfet. | A separate peak-hold node in its own well. |

@@ -1,0 +1,105 @@
+# intwake
+
+intwake is an RF-harvesting wake-up macro for a battery-free sensor tag on SKY130. A 433 MHz
+reader burst at -10 dBm charges a stored supply (VOUT) through a three-stage Dickson rectifier,
+and a trimmed detector raises WAKE once VOUT crosses 1.20 V. The macro has no supply pin. The
+first shunt device of the rectifier is threshold-compensated: a diode-connected replica sets a
+gate voltage that a self-biased follower copies, through an RF-blocking RC, onto that device's
+gate. The wake threshold is trimmed in production by a 4-bit successive-approximation search.
+
+Every block is a hand-written SPICE subcircuit on the kit's devices, the trim search is
+SystemVerilog, and the benches are ngspice decks and short Python scripts.
+
+## 1. Block diagram
+
+```
+ 50 ohm src -- L-match (Q 30) --RF--+------------ rect -----------+-- VOUT --+-- load
+   (bench, off chip)                |  3-stage Dickson, lvt diodes |          +-- cstore 4 pF
+                                    |  stage-1 shunt gate <- RC <- VB         +-- limiter <- VREF, ILIM, READY
+                                    |                            ^            +-- iref -- VREF, IREP, ICMP, ILIM
+                                    |   replica -- VREP -> follower           +-- divider <- TRIM[3:0], HYS
+                                    |      ^ IREP (from iref)                 +-- wakecmp <- TAP, VREF, ICMP, TRST
+                                    VSS                                             +--> WAKE, HYS, READY
+```
+
+The cells are listed in the table below, one file each under cells/.
+
+| Cell | Ports | Contents |
+|---|---|---|
+| rect | RF VB VOUT VSS | Dickson of six diode-connected nfet_01v8_lvt, MIM coupling and storage, RC from VB to the stage-1 shunt gate |
+| replica | VREP VSS | diode-connected nfet_01v8_lvt with the shunt device's length |
+| follower | VOUT IN OUT VSS | self-biased PMOS-input five-transistor OTA as a unity-gain follower |
+| iref | VOUT VREF IREP ICMP ILIM VSS | beta-multiplier reference with start-up, VREF near 0.6 V and three current outputs |
+| limiter | VOUT VREF ILIM READY VSS | regulating clamp referred to VREF, start-up clamp while READY is low, fast path while READY is high |
+| divider | VOUT TAP TRIM3 TRIM2 TRIM1 TRIM0 HYS VSS | 6 Mohm res_xhigh_po string, 16 taps through a switch tree, hysteresis segment |
+| wakecmp | VOUT INP INM ICMP TRST WAKE HYS READY VSS | preamp, output stage and time-qualified READY |
+| cstore | VOUT VSS | 4 pF of MIM |
+
+cells/intwake.spice wires the leaves with their inter-block wire loads. rtl/trim_sar.sv is the
+trim search.
+
+## 2. Pins
+
+The macro's pins are listed below. Logic levels are 0 and VOUT.
+
+| Pin | Direction | Function |
+|---|---|---|
+| RF | input | RF from the L-match, referred to VSS |
+| VOUT | output | stored supply, 0 to 1.95 V, forced to 1.20 V by the tester during trim |
+| WAKE | output | wake flag, CMOS from VOUT |
+| TRIM3..TRIM0 | input | threshold code, a higher code giving a higher threshold, strapped to VOUT or VSS in use |
+| TRST | input | detector reset, high forces WAKE low and the divider to its rising state |
+| VSS | ground | substrate and RF return |
+
+## 3. Results
+
+RESULTS
+
+## 4. Set-up
+
+The project needs `signoff`, the sign-off command of this machine, and only its last line
+SIGNOFF PASS means signed off (SIGNOFF OPEN means that every failure is on signoff/pending). It
+also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow scripts in
+$FLOW_HOME, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy, scipy, pytest and
+matplotlib. `.ci/run` installs the Python packages and the Debian packages it uses.
+
+The typical wake bench (a trim at 27 C, then a -10 dBm burst on the whole macro) runs and prints
+its figures with:
+
+```
+make all && signoff sim signoff/intwake.toml wake --corner tt
+```
+
+The tests run with:
+
+```
+make test
+```
+
+CI (`.ci/run`) builds the trim logic, runs `make test`, then `signoff run` on each configuration
+in signoff/, and prints signoff/pending.
+
+## 5. Verification
+
+The benches are declared in signoff/intwake.toml. Each runs at tt, ss_cold (ss, 0 C, resistors
+and capacitors high) and ff_hot (ff, 70 C, resistors and capacitors low) unless its rows name
+fewer corners.
+
+| Bench | Kind | What it runs |
+|---|---|---|
+| wake | command | trim at 27 C through d_cosim, then a -10 dBm burst on the whole macro from zero state |
+| sens | command | the same at -18 dBm |
+| bursts | command | trim, VOUT forced through an ending burst and a stall at 1.12 V, then three -10 dBm bursts with gaps |
+| trim | command | trim at 27 C, then threshold ramps at 0, 27 and 70 C, with 20 mismatch samples at tt |
+| benefit | deck | rect, replica, follower and iref at -15 dBm into 1.20 V, follower driving or grounded |
+| limit | deck | whole macro at 0 dBm from zero state, and a step from -10 to 0 dBm once settled |
+| limdc | deck | the limiter's DC points with VOUT forced |
+| iq | deck | own current at 1.20 V with RF off, approached from below and above |
+| stab | deck | loop gain of the follower and of the limiter's regulating loop |
+| startup | deck | reference and follower from zero state, fast step and slow ramp |
+| pce | deck | efficiency into 100 kohm at -10 dBm |
+| logic | command | self-checking bench of the trim search and a reset test in Icarus |
+| flow | command | the stock OpenROAD flow on sky130hd for the trim logic, slow and fast corners, 5% derate |
+
+Design failures met on the way are kept in doc/failures.md, and the design review table in
+doc/design_review.rst.
