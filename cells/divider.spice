@@ -5,36 +5,36 @@
 
 * ---- resistor string ------------------------------------------------------------
 * res_xhigh_po at 0.35 um, 7.38 kohm/um. 6.0 Mohm in all, 200 nA at 1.20 V.
-* Tap T(c) sits where VREF(1.205 + 0.016*(c - 8)) over that VOUT equals its
-* ratio, with VREF taken as 0.591 V + 0.153*(VOUT - 1.20) from the reference's
-* own supply slope. One code is 16 mV at VOUT, not 12, because that supply slope
-* widens the untrimmed spread to about -100/+120 mV; code 8 sits 5 mV high to
-* centre it.
-XRH  VOUT NH   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=36
-XRT1 NH   NT1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=171.32
-XRT2 NT1  T0   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=171.32
-XRS0  T0   T1   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.60
-XRS1  T1   T2   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.47
-XRS2  T2   T3   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.34
-XRS3  T3   T4   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.22
-XRS4  T4   T5   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.10
-XRS5  T5   T6   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.99
-XRS6  T6   T7   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.88
-XRS7  T7   T8   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.78
-XRS8  T8   T9   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.68
-XRS9  T9   T10  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.59
-XRS10 T10  T11  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.50
-XRS11 T11  T12  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.41
-XRS12 T12  T13  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.32
-XRS13 T13  T14  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.24
-XRS14 T14  T15  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=3.16
-XRB1 T15  NB1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=126.07
-XRB2 NB1  NB2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=126.07
-XRB3 NB2  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=126.07
+* Tap T(c) sits where VREF + 7 mV equals its share of VOUT at a threshold of
+* 1.204 + 0.016*(c - 8) V, with VREF taken as 0.6895 V + 0.05*(VOUT - 1.20) from
+* the reference's own supply slope; the 7 mV is the comparator's trip offset on
+* the trim ramp. One code is 16 mV at VOUT, not 12, so that the 3 sigma
+* mismatch spread and the process spread fit inside the trim span together.
+XRH  VOUT NH   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=44.74
+XRT1 NH   NT1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=123.42
+XRT2 NT1  T0   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=123.42
+XRS0  T0   T1   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=7.05
+XRS1  T1   T2   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.85
+XRS2  T2   T3   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.65
+XRS3  T3   T4   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.47
+XRS4  T4   T5   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.29
+XRS5  T5   T6   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.11
+XRS6  T6   T7   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.95
+XRS7  T7   T8   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.79
+XRS8  T8   T9   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.64
+XRS9  T9   T10  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.49
+XRS10 T10  T11  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.35
+XRS11 T11  T12  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.22
+XRS12 T12  T13  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=5.09
+XRS13 T13  T14  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.96
+XRS14 T14  T15  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=4.84
+XRB1 T15  NB1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=144.70
+XRB2 NB1  NB2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=144.70
+XRB3 NB2  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=144.70
 
 * ---- hysteresis ----------------------------------------------------------------
-* HYS high shorts XRH (4.4% of the string), which lowers the threshold by about
-* 80 mV at VOUT. The switch carries the string current, so it is sized wide.
+* HYS high shorts XRH (5.5% of the string), which lowers the threshold by about
+* 70 mV at VOUT. The switch carries the string current, so it is sized wide.
 XMHP HB   HYS  VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHN HB   HYS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHS NH   HB   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -3,42 +3,52 @@
 * ------------------------------------------------------------------------------
 .subckt iref VOUT VREF IREP ICMP ILIM VSS
 
-* ---- beta multiplier ------------------------------------------------------------
-* K = 8 in weak inversion, so R1 carries n*VT*ln(8), about 75 mV, at 50 nA.
-* L = 1 um keeps the loop poles near 10 MHz for settling well inside 1 us.
-XMP1 PG   PG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMP2 NB   PG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMN1 NB   NB VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1   l=1 ad=0.29 as=0.29 pd=2.58  ps=2.58
-XMN2 PG   NB NS   VSS  sky130_fd_pr__nfet_01v8_lvt w=8   l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XR1  NS   VSS VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=280
+* ---- degenerated pfet mirror ---------------------------------------------------
+* About 105 nA a branch. Each pfet drops about 0.19 V on its own 1.8 Mohm, which
+* cuts the mirror's mismatch about sixfold against a bare weak-inversion mirror
+* and raises its output resistance, which takes most of the supply slope out of
+* VREF. The lvt pfet has twice the nfet's Avt (10.9 mV um), so the pair is 8 um2
+* each. The bodies sit on their sources to keep the headroom at 1.0 V.
+XRS1 VOUT SP1  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=244
+XRS2 VOUT SP2  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=244
+XMP1 PG   PG   SP1 SP1  sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
+XMP2 VREF PG   SP2 SP2  sky130_fd_pr__pfet_01v8_lvt w=4    l=2   ad=1.16 as=1.16 pd=8.58  ps=8.58
 
-* ---- wake reference -------------------------------------------------------------
-* VREF = VGS(MN3) + I3*R2, about 0.59 V at tt. XMP3 is four times MP1 in width
-* but carries only about 1.5*I, because the narrow mirror devices conduct more
-* per micron. R2 and R1 are the same material, so I3*R2 follows (R2/R1)*n*VT*ln(8)
-* and carries no resistor tempco; its length sets the temperature balance.
-* R2 in xhigh_po keeps R2 times the VREF load near 0.1 us, where high_po would
-* hold VREF back by over 1 us. VREF rises about 0.15 V per volt of VOUT (channel
-* length modulation of the L = 1 um core); the divider and the limiter allow
-* for it.
-XMP3 VREF PG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
-XR2  VREF VD VSS       sky130_fd_pr__res_xhigh_po  w=0.35 l=380
-XMN3 VD   VD VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=4   l=1 ad=1.16 as=1.16 pd=8.58  ps=8.58
+* ---- beta multiplier core and wake reference -----------------------------------
+* K = 8 at L = 4 um puts about 70 mV across R1. VREF = VGS(MN1) + I*R2 is taken
+* in the core branch itself, so no further mirror ratio enters it. Any offset of
+* MN1 reaches VREF about five times over (once in VGS, four times through the
+* PTAT current), which sets its 8 um2; MN2 enters four times at 64 um2. Larger
+* devices slow NB past the start-up budget at ss_cold. R2 against R1 sets the
+* temperature balance, and both are the same material, so the resistor tempco
+* cancels in I*R2.
+XMN2 PG   NB   NS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16   l=4   ad=4.64 as=4.64 pd=32.58 ps=32.58
+XR1  NS   VSS  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=105
+XR2  VREF NB   VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=330
+XMN1 NB   NB   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=4   ad=0.58 as=0.58 pd=4.58  ps=4.58
 
 * ---- current outputs ------------------------------------------------------------
-XMP4 IREP PG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP5 ICMP PG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMP6 ILIM PG VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.6  l=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* Degenerated like the core, at L = 1 um to keep PG light. Their mismatch does not
+* reach VREF. Nominal IREP and ICMP 50 nA, ILIM 30 nA.
+XRS4 VOUT SP4  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=622
+XMP4 IREP PG   SP4 SP4  sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1   ad=0.23 as=0.23 pd=2.14  ps=2.14
+XRS5 VOUT SP5  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=622
+XMP5 ICMP PG   SP5 SP5  sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1   ad=0.23 as=0.23 pd=2.14  ps=2.14
+XRS6 VOUT SP6  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=1030
+XMP6 ILIM PG   SP6 SP6  sky130_fd_pr__pfet_01v8_lvt w=0.46 l=1   ad=0.13 as=0.13 pd=1.62  ps=1.62
 
 * ---- start-up -------------------------------------------------------------------
-* From all nodes discharged, CK holds SX near 0.7*VOUT on any ramp and the
-* off-biased XMU keeps it there with pA. MS then pulls PG down until MN1 carries
-* current and MD drains SX. A pull-up biased on would grow with VOUT and beat MD
-* above 1.4 V, which lifts VREF and lets the limiter's loop run away.
-XMS  PG   SX  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=4   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD  SX   NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* From all nodes discharged, CK holds SX near 0.8*VOUT on any ramp and the
+* off-biased XMU keeps it there with pA. MS then pulls PG down, and XMSP with
+* XMSB charges NB straight from VOUT, because through R2 alone the core's gate
+* load would take over 1 us. MD, wide so that it beats CK's displacement current
+* on the ramp, drains SX once NB nears its final level, which opens both paths.
+XMS  PG   SX  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMD  SX   NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 XMU  SX   VOUT VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCK  VOUT SX  sky130_fd_pr__cap_mim_m3_1 w=2 l=2
+XMSP SQ   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSB SQ   SX  NB   VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XCK  VOUT SX  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ---- wire loads -----------------------------------------------------------------
 * wire load

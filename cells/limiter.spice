@@ -4,11 +4,11 @@
 .subckt limiter VOUT VREF ILIM READY VSS
 
 * ---- sense divider --------------------------------------------------------------
-* VS = 0.405*VOUT. VREF rises about 0.15 V per volt of VOUT, so VS meets it near
-* 1.64 V at tt, 1.82 V at ss_cold and 1.51 V at ff_hot. 45 Mohm of xhigh_po draws
-* 27 nA at 1.20 V. XCA and XCB hold the ratio above the string's own RC corner,
-* so VS follows a fast VOUT edge at once. XCA is a little large on purpose, so VS
-* settles from above and the clamp errs early.
+* VS = 0.405*VOUT. The light clamp of bench stab settles at 1.75 V at tt, 1.80 V
+* at ss_cold and 1.70 V at ff_hot (signoff sim, stab, each corner). 45 Mohm of
+* xhigh_po draws 27 nA at 1.20 V. XCA and XCB hold the ratio above the string's
+* own RC corner, so VS follows a fast VOUT edge at once. XCA is a little large on
+* purpose, so VS settles from above and the clamp errs early.
 XRA1 VOUT SA1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1815
 XRA2 SA1  VS  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1815
 XRB1 VS   SB1 VSS sky130_fd_pr__res_xhigh_po w=0.35 l=1236
@@ -48,22 +48,26 @@ XMSR VOUT GR   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=80 l=0.15 ad=23.2 as=23.2
 * current of XCF into GR on an edge. It idles at a few nA. XMFG parks VF at VOUT
 * while READY is low; otherwise the start-up ramp (1.4 V/us) would pour some
 * 3 uA through XMF into XMGR. A larger XCF catches the 0 dBm step better at
-* ss_cold but lifts GR on the slow rise after wake.
-XMFG VF   READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
+* ss_cold but lifts GR on the slow rise after wake. XMFG is lvt because a
+* standard pfet stays off below about 0.8 V at ss_cold, where the unparked fast
+* path lifted GR and the shunt held VOUT near 0.7 V on the way up (signoff sim,
+* wake, ss_cold).
+XMFG VF   READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFD VF   VF   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XCF  VF   VSS  sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 XMF  GR   VF   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * ---- ready gating ---------------------------------------------------------------
 * While READY is low GR is held at VSS and GA near VOUT, by XMGH and by the
-* diode XMGD (a copy of XMG5 at ILIM) through XMGP.
-XMI1 RB   READY VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* diode XMGD (a copy of XMG5 at ILIM) through XMGP. XMI1 and XMGR are lvt so
+* that GR is held from VOUT of about 0.5 V at ss_cold.
+XMI1 RB   READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMI2 RB   READY VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMGR GR   RB    VSS  VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMGR GR   RB    VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMGD GD   GD    VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMGP GA   READY GD   VOUT sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * XMGH parks GA at VOUT while READY is low. Below about 0.9 V the diode path
-* cannot follow a start-up ramp, and XMG5 then drove 10 to 17 uA into XMGR at
+* cannot follow a start-up ramp, and XMG5 then drove 10 to 17 uA through XMGR at
 * ss_cold. lvt at L 1 um, so it still switches at 0.5 V and leaks little.
 XMGH GA   READY VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMGT GD   RB    GK   VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -7,23 +7,28 @@
 XMB  ICMP ICMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- preamp ---------------------------------------------------------------------
-* W*L of 2 um2 keeps the pair's 1 sigma offset near 4 mV at the input and its gate
-* load on TAP near 12 fF, which bounds the divider lag.
-XMT  TL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM1  PD   INP  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM2  PA   INM  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=1    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM3  PD   PD   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XM4  PA   PD   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pair's 8 um2 each puts its offset near 2 mV (1 sigma, from the kit's Avt).
+* The lvt pfet load has twice that Avt, so each load device drops about 45 mV on
+* its own 2 Mohm, which cuts its share of the input offset about threefold at
+* the cost of a slower mirror pole. XMT is twice XMB, because at small overdrive
+* the decision waits on PA slewing on the tail current, most of all at ss_cold.
+XMT  TL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM1  PD   INP  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XM2  PA   INM  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
+XRL3 VOUT SL3  VSS       sky130_fd_pr__res_xhigh_po  w=0.35 l=271
+XRL4 VOUT SL4  VSS       sky130_fd_pr__res_xhigh_po  w=0.35 l=271
+XM3  PD   PD   SL3 SL3  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM4  PA   PD   SL4 SL4  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- gain stage -----------------------------------------------------------------
-* XM5 matches the load, so at balance it carries the same current as XM6 sinks.
-XM5  SO   PA   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XM5 is small and bare to keep PA light; its offset is divided by the preamp's gain.
+XM5  SO   PA   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1    ad=0.24 as=0.24 pd=2.52 ps=2.52
 XM6  SO   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- current-starved inverter ---------------------------------------------------
 * Both rails are limited to mirror currents, so SO resting mid-rail (VOUT held at
 * the threshold during trim) draws nA, not the uA of a plain inverter.
-XM7  WS   PD   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM7  WS   PD   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM8  WK   SO   WS   VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM9  WK   SO   WN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM10 WN   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -43,9 +48,11 @@ XCRD RD   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * Needs no bias. PK holds the peak of VOUT (XMPK has its well on PK, so PK does
 * not follow VOUT down). When VOUT falls more than a threshold below PK, XMQ
 * dumps PK's charge onto RG and XMK empties RD. XMG, long and weak, clears RG
-* only once VOUT is back above about 0.7 V.
+* only once VOUT is back above about 0.7 V. XCPK is large because XMG still
+* conducts while VOUT falls through 0.8 V, and a small PK bled away through XMQ
+* and XMG at ff_hot before RD was empty.
 XMPK PK   PK   VOUT PK  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XCPK PK   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCPK PK   VSS  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XMQ  RG   VOUT PK  PK   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMK  RD   RG   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG  RG   VOUT VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42
