@@ -18,14 +18,11 @@ STALL = [(0, 0), (0.8e-6, 1.10), (1.0e-6, 1.10), (3.0e-6, 0.40), (3.8e-6, 1.12),
 BURSTS = {"ton": 0.1e-6, "toff": 2.6e-6, "ton2": 3.2e-6, "toff2": 5.0e-6, "ton3": 7.0e-6, "toff3": 8.8e-6}
 
 
-def forced_deck(run):
-    return f"""* trim at 27 C, then VOUT forced through an ending burst and a stall
-{macro.trim_circuit(run, ramps=(STALL,))}
-.save v(VOUT) v(WAKE) v(TRIM3) v(TRIM2) v(TRIM1) v(TRIM0) v(DONE) v(RANGE)
+def forced_deck(run, code):
+    return f"""* VOUT forced through an ending burst and a stall, code {code}
+{macro.trim_circuit(run, ramps=(STALL,), strapped=1, code=code)}
+.save v(VOUT) v(WAKE)
 .control
-{macro.trim_control()}
-alterparam strapped = 1
-reset
 option temp={run.temp:g}
 tran 10n {STALL[-1][0]:g} uic
 wrdata stall.txt v(VOUT) v(WAKE)
@@ -65,9 +62,8 @@ def false_wakes(path):
 
 def main():
     run = macro.Run()
-    run.link_tester()
-    text = run.simulate("stall", forced_deck(run))
-    code, _ = macro.trim_result(text)
+    code, _ = macro.trim(run, ramps=(STALL,))
+    run.simulate("stall", forced_deck(run, code))
     count, _ = false_wakes(run.folder / "stall.txt")
     print(f"code = {code}")
     print(f"false_wakes = {count}")

@@ -104,27 +104,38 @@ def straps(code):
 TRIM_STOP = 52e-6
 TRIM_READ = 51e-6
 
-# threshold ramps after the trim: start-up to 1.00 V, then 10 mV/us up and down
-RAMP = [(0, 0), (2e-6, 1.0), (6e-6, 1.0), (51e-6, 1.45), (53e-6, 1.45), (100e-6, 0.98)]
-RAMP_UP_END = 53e-6
+# Threshold ramps after the trim: start-up to 1.00 V, then 10 mV/us up and down
+# at the trimmed code; the code then moves to 8 under a TRST pulse, and VOUT
+# ramps up once more for the untrimmed threshold.
+RAMP = [(0, 0), (2e-6, 1.0), (6e-6, 1.0), (51e-6, 1.45), (53e-6, 1.45), (100e-6, 0.98),
+        (103e-6, 1.0), (148e-6, 1.45)]
 RAMP_SETTLED = 5.5e-6
+RAMP_UP_END = 53e-6
+RAMP_SWITCH = 100e-6
+RAMP_UNTRIMMED = 103e-6
+UNTRIMMED_CODE = 8
 
 
-def trim_circuit(run, ramps=(RAMP,)):
-    """The macro at 27 C with VOUT forced and the trim logic as tester.
+def trim_circuit(run, ramps=(RAMP,), strapped=0, code=0, switch=1.0):
+    """The macro with VOUT forced through 1 kohm and the trim logic as tester.
 
-    The pins go to the tester while strapped = 0 and to fuse straps of b3..b0
-    once strapped = 1, so that a trim and the ramps after it share one session
-    and one mismatch draw. Once strapped, VOUT follows the ramp numbered by
-    the parameter ramp.
+    With strapped = 0 the pins go to the tester and VOUT is held at 1.20 V.
+    With strapped = 1 the pins take the fuse straps of code, VOUT follows the
+    ramp numbered by the parameter ramp, and at the time switch the code moves
+    to UNTRIMMED_CODE under a 2 us TRST pulse. The trim and the ramps run as two
+    ngspice sessions on this same netlist, which draw the same mismatch sample;
+    one session with reset is avoided, because d_cosim can hang when it reloads.
     """
     sources = "\n".join(f"VRAMP{k} RAMP{k} 0 PWL({' '.join(f'{time:g} {volts:g}' for time, volts in ramp)})"
                         for k, ramp in enumerate(ramps))
     chosen = "v(RAMP0)"
     for k in range(1, len(ramps)):
         chosen = f"(ramp > {k - 0.5} ? v(RAMP{k}) : {chosen})"
+    bits = " ".join(f"b{bit}={code >> bit & 1} u{bit}={UNTRIMMED_CODE >> bit & 1}" for bit in range(4))
+    pins = "\n".join(f"BPIN{bit}   PIN{bit} 0 V = strapped > 0.5 ? (time < tswitch ? b{bit} : u{bit})*v(VOUT) : v(TEST{bit})"
+                     for bit in (3, 2, 1, 0))
     return f"""{run.includes(ROOT / "benches/rfsource.spice", ROOT / "benches/sar_tester.spice", run.kit_inverter())}
-.param dbm=-60 ton=1 toff=2 strapped=0 ramp=0 b3=0 b2=0 b1=0 b0=0
+.param dbm=-60 ton=1 toff=2 ramp=0 strapped={strapped} tswitch={switch:g} {bits}
 XDUT    RF VOUT WAKE TRIM3 TRIM2 TRIM1 TRIM0 TRST 0 intwake
 XSRC    RF 0 rfsource dbm={{dbm}} ton={{ton}} toff={{toff}}
 XWINV   WAKE 0 0 VOUT VOUT WAKEB sky130_fd_sc_hd__inv_1
@@ -137,11 +148,8 @@ XTESTER WAKE TEST3 TEST2 TEST1 TEST0 TESTR DONE RANGE FORCE 0 sartester tstart=5
 {sources}
 BFORCE  FORCE 0 V = strapped > 0.5 ? {chosen} : 1.2
 RFORCE  FORCE VOUT 1k
-BPIN3   PIN3 0 V = strapped > 0.5 ? b3*v(VOUT) : v(TEST3)
-BPIN2   PIN2 0 V = strapped > 0.5 ? b2*v(VOUT) : v(TEST2)
-BPIN1   PIN1 0 V = strapped > 0.5 ? b1*v(VOUT) : v(TEST1)
-BPIN0   PIN0 0 V = strapped > 0.5 ? b0*v(VOUT) : v(TEST0)
-BPINR   PINR 0 V = strapped > 0.5 ? 0 : v(TESTR)
+{pins}
+BPINR   PINR 0 V = strapped > 0.5 ? (time > tswitch ? (time < tswitch + 2e-6 ? v(VOUT) : 0) : 0) : v(TESTR)
 RPIN3   PIN3 TRIM3 1k
 RPIN2   PIN2 TRIM2 1k
 RPIN1   PIN1 TRIM1 1k
@@ -150,20 +158,21 @@ RPINR   PINR TRST 1k
 """
 
 
-def trim_control():
-    """Control lines of the 27 C trim; they leave b3..b0 set to the code found."""
+def trim_deck(run, ramps=(RAMP,)):
+    """The 27 C trim as a deck of its own."""
     lines = ["option temp=27", f"tran 20n {TRIM_STOP} uic"]
     for pin in ("trim3", "trim2", "trim1", "trim0", "done", "range"):
         lines.append(f"meas tran {pin} find v({pin}) at={TRIM_READ}")
-    for bit in range(4):
-        lines += [f"let bit{bit} = trim{bit} gt 0.6", f"alterparam b{bit} = $&bit{bit}"]
-    return "\n".join(lines)
+    control = "\n".join(lines)
+    return f"* trim at 27 C, VOUT forced to 1.20 V\n{trim_circuit(run, ramps)}\n.control\n{control}\n.endc\n.end\n"
 
 
-def trim_result(text):
-    """(code, range flag) from the printed pins of a trim; a trim that never finished fails."""
+def trim(run, ramps=(RAMP,)):
+    """(code, range flag) that the trim logic finds at 27 C; a trim that never finished fails."""
     import measure
 
+    run.link_tester()
+    text = run.simulate("trim", trim_deck(run, ramps), minutes=10)
     pins = measure.read_printed(text, ["trim3", "trim2", "trim1", "trim0", "done", "range"])
     if pins["done"] < 0.6:
         raise BenchError("the trim logic never raised done")

@@ -11,15 +11,6 @@ import measure
 TON = 100e-9
 
 
-# ---- trim ----------------------------------------------------------------------
-
-def trim(run):
-    """The code that the trim logic finds at 27 C, and its range flag."""
-    run.link_tester()
-    deck = f"* trim of the whole macro at 27 C\n{macro.trim_circuit(run)}\n.control\n{macro.trim_control()}\n.endc\n.end\n"
-    return macro.trim_result(run.simulate("trim", deck))
-
-
 # ---- burst ---------------------------------------------------------------------
 
 def burst_deck(run, code, dbm, stop):
@@ -46,7 +37,7 @@ def main():
     stop = float(args.stop.replace("u", "e-6"))
 
     run = macro.Run()
-    code, range_error = trim(run)
+    code, range_error = macro.trim(run)
     run.simulate("burst", burst_deck(run, code, args.dbm, stop), minutes=15)
     waves = measure.read_wrdata(run.folder / "burst.txt", ["vout", "wake"])
     figures = measure.wake_figures(waves["time"], waves["vout"], waves["wake"], TON, settle_window=0.5e-6)

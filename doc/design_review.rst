@@ -61,19 +61,22 @@ The findings are listed in order of severity.
        makes the compensated rectifier worse than the grounded one.
      - costs the compensation benefit
      - Shunt device and replica W times L of 1.4 um2 or more.
-     - benefit with mismatch samples, outside CI (not run yet)
+     - A scratch run outside CI at tt gave a 3 sigma VB error of 18.8 mV over 50
+       samples and a benefit ratio of 1.083 to 1.100 over 20 samples. comp_benefit itself is
+       still missed (signoff/pending).
    * - 7
      - A minimum shunt device lets the stage-1 pump node clamp near -0.55 V, and the stage-3 anode
        reaches about 2.6 V to the substrate at 0 dBm.
      - costs margin, latch-up hazard
      - Stage-1 shunt sized for the 0 dBm peak, stages 2 and 3 in deep n-well with body to anode.
-     - limit (pump_node_min, device_voltage_max)
+     - limit (pump_node_min, device_voltage_max). pump_node_min is still missed, because
+       VB is 0 V during start-up (signoff/pending).
    * - 8
      - A static model misses the detector delay, the rectifier's own charge and the VB lag, 23 to
        30% of the start-up time.
      - blocks model_startup
      - Model with Ceff, a fitted detector delay and a VB state.
-     - model (not built yet)
+     - model_startup, with the model (not built yet, signoff/pending)
    * - 9
      - Settling to a slow VB made a whole-macro run about 5.8 min, and CI missed its 30 min aim.
      - costs CI time

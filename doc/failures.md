@@ -3,7 +3,18 @@
 Each design failure met while building the macro is kept here with its cause and its fix. Open
 ones say so and stand in signoff/pending too.
 
-## 1. Trim logic
+## 1. Rectifier, replica and follower
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The compensation benefit is 1.09 at tt against 1.3 (`signoff sim signoff/intwake.toml benefit --corner tt`). | With a conjugate match at -15 dBm the rectifier is power-limited, so the current ratio is close to the ratio of the total drops, and one compensated device of six can remove at most about 0.5 V of drop. Three sets of attempts gave 1.075 to 1.13: series devices at L 0.15 to 1.0 um and W 1 to 20 um, capacitors from 0.15 to 1.5 pF, and shunt and replica widths from 15/10 to 60/40 um with VB swept from 0 to 0.4 V. | Open. |
+| The stage-1 pump node reaches -0.63 to -0.71 V at 0 dBm against the -0.3 V of the architecture. | During start-up VB is still 0 V until VOUT powers the follower, so the shunt device is a plain diode and the node clamps near its threshold and on its substrate junction. A shunt four times wider reaches only -0.30 to -0.35 V settled and raises the gate ripple to 57 to 74 mV. | Open. W/L stays at 100. |
+| The kit's pw2dn and ps2dn junction models, and pw2nd with its default series resistance, stalled the transient (time step too small, or a hang). | Their series resistance is nearly zero. | pd2nw_05v5 with rs_int=0 stands in at the drawn areas, which overstates the well capacitance two to three times; the rectifier's file says so. |
+| The lvt diodes at L 0.15 um gave half the current of L 0.35 um at 0.45 V (a quarter at ss_cold). | The lvt model's reverse short-channel effect. | Series devices at L 0.35 um. |
+| The gate RC time constant with the follower's output resistance is 0.45 us at ss_cold against 0.3 us. | The follower's output resistance at 145 nA. | Open; the follower already takes 255 nA at tt against a 200 nA share. |
+| The follower loop cannot be broken by an L/C break inside the cell. | The inverting input is tied to the output inside the subcircuit. | The stability bench takes the loop gain from the closed-loop response as H/(1-H), which agreed with a true break within 0.5 degrees in a scratch copy. |
+
+## 2. Trim logic
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -12,7 +23,7 @@ ones say so and stand in signoff/pending too.
 | ngspice with a missing or garbled `.vvp` gave code 0 with every output at 0 V, or hung. | d_cosim does not stop when Icarus finds no file. | The tester test checks the file, loads it in `vvp` first, runs under a time-out and reads the log for the co-simulator's complaints; the bench scripts check `done`. |
 | Fast-corner hold slack of 0.073 ns. | 0.25 ns clock uncertainty and the 5% derate against a 0.1 ns hold margin. | HOLD_SLACK_MARGIN of 0.3 ns, which gives 0.257 ns. |
 
-## 2. Reference, detector and limiter
+## 3. Reference, detector and limiter
 
 | Failure | Cause | Fix |
 |---|---|---|
@@ -33,4 +44,9 @@ ones say so and stand in signoff/pending too.
 | READY did not reset after a burst. | The timer node followed VOUT down through its own source pfet. | A separate peak-hold node in its own well. |
 | WAKE rose at 1.12 V. | READY rose while VREF was still 3% low, and HYS latched the stale comparator state. | A faster VREF and a later READY. |
 | The divider's tap lag was about 0.2 us at ss_cold. | Tap switches with about 0.55 V of gate drive. | 1 um switches and a smaller comparator input pair. |
-| The untrimmed spread over process was wider than the trim span. | VREF moves 0.153 V per volt of VOUT, which widens the process spread to about -100/+120 mV. | A 16 mV step in place of 12 mV, with code 8 set 5 mV high. |
+| The untrimmed spread over process was wider than the trim span. | VREF moved 0.153 V per volt of VOUT, which widened the process spread to about -100/+120 mV. | A 16 mV step in place of 12 mV, and later the degenerated reference below. |
+| The untrimmed threshold spread over mismatch with a sigma of about 100 mV at VOUT, and 6 of 20 samples ended the search at code 0 or 15 (`signoff sim signoff/intwake.toml trim --corner tt --samples 20`). | The lvt pfet has twice the nfet's mismatch (10.9 against 5.5 mV um), and the VREF branch was copied through 1 by 1 um lvt pfet mirrors in weak inversion, about 30% sigma each. | VREF is taken inside the core branch, the core and output mirrors are 4 by 2 um with resistive degeneration, and the comparator pair is 4 by 2 um over a degenerated 2 by 2 um load. The sigma fell to about 17 mV, and VREF's supply slope to 0.04 to 0.06 V per volt. |
+| The degenerated core started more than 1 us late. | The core's large gate load charged only through R2. | A start-up path that charges it from VOUT, a larger kick capacitor and a wider start-up device. |
+| Degenerating the comparator's second-stage mirror gave a 1.4 us decision. | Its large gates were slewed by about 20 nA. | Small undegenerated devices there, and a tail at twice ICMP. |
+| READY came early after a burst at ff_hot (timer node left at 0.29 V). | The peak-hold capacitor bled away before the timer node emptied. | A larger peak-hold capacitor. |
+| An lvt XMGP in the limiter leaked 0.53 uA at 1.45 V at ff_hot. | Low threshold at the fast hot corner. | Reverted to a regular pfet. |
