@@ -1,0 +1,44 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# plot_wake.py  plots a wake bench record for the datasheet
+# ------------------------------------------------------------------------------
+"""Draws VOUT and WAKE of one wake-bench run (its burst.txt) into a small PNG."""
+
+import argparse
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("records", nargs="+", help="CORNER=path/to/burst.txt")
+    parser.add_argument("--out", default="doc/wake.png")
+    parser.add_argument("--title", default="")
+    args = parser.parse_args()
+
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for item in args.records:
+        corner, _, path = item.partition("=")
+        waves = measure.read_wrdata(path, ["vout", "wake"])
+        line, = axis.plot(waves["time"] * 1e6, waves["vout"], label=f"VOUT {corner}")
+        axis.plot(waves["time"] * 1e6, waves["wake"], "--", color=line.get_color(), label=f"WAKE {corner}")
+    axis.axhline(1.20, color="grey", linewidth=0.6)
+    axis.set_xlabel("time (us)")
+    axis.set_ylabel("V")
+    axis.set_title(args.title, fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(args.out)
+
+
+if __name__ == "__main__":
+    main()

@@ -53,7 +53,59 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 
 ## 3. Results
 
-RESULTS
+Every figure below comes from one run of `.ci/run` (which calls `signoff run
+signoff/intwake.toml`) on a fresh clone of commit ab94335, with the three corners tt, ss_cold
+and ff_hot. All are from schematics with junction areas and estimated wire loads. The core is
+not drawn yet, so the rows that the specification states on the extracted core are judged on
+the schematic too. The table lists the worst value over the corners and the corner where it
+lies.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | met |
+| t_wake, RF on at -10 dBm to WAKE (us) | at most 2 | 1.626 | ss_cold (tt 1.411, ff_hot 1.244) | met |
+| wake_clean, early WAKE pulses | 0 | 0 | every corner | met |
+| vout_m10dbm, output at -10 dBm into 2 uA (V) | at least 1.35 | 1.440 | ff_hot (tt 1.559, ss_cold 1.654) | met |
+| comp_benefit, compensated over grounded current | at least 1.3 | 1.092 | tt | missed |
+| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.194 to 1.203 | corners, 0 to 70 C | met |
+| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.183 to 1.221 | tt, 0 to 70 C | met |
+| vth_untrimmed, code 8 (V, reported) | none | 1.165 to 1.233 | corners, 0 to 70 C | measured |
+| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.138 to 1.267 | tt, 0 to 70 C | measured |
+| hysteresis (mV) | at least 50 | 64.8 | ff_hot 70 C | met |
+| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.763 | ss_cold | met |
+| own_current at 1.20 V (uA) | at most 1.8 | 0.995 | tt | met |
+| model_startup (%) | at most 15 | none | tt | not built |
+| follower_pm (deg) | at least 60 | 90.7 | ss_cold | met |
+| ref_startup (us) | at most 1.0 | 0.951 | ss_cold | met |
+| follower_startup (us) | at most 2.0 | 1.401 | ss_cold | met |
+| limiter_pm (deg) | at least 45 | 57.2 | ss_cold | met |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0 | logic | met |
+| flow_violations, slack_slow, slack_fast (ns) | 0, at least 0 | 0, 4.535, 0.257 | flow | met |
+| wake_m18dbm (stretch) | 1 | 0 | tt | missed |
+| pce, into 100 kohm at -10 dBm (%, stretch) | at least 20 | 13.4 | tt | missed |
+
+The project's own rows, from the design review, are listed next.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold, ff_hot | met |
+| pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | missed |
+| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.882 | ss_cold | met |
+| limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.760 | ss_cold | met |
+| limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.530 | ff_hot | met |
+| limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.797 | ss_cold | met |
+| startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.611 | ff_hot | met |
+| startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | met |
+
+The trim codes found at 27 C were 8 at tt, 6 at ss_cold and 10 at ff_hot, and 6 to 10 over the
+mismatch samples, none at either end of the range. VOUT and WAKE of the wake bench at the three
+corners are plotted in doc/wake.png (drawn by doc/plot_wake.py from that run's records). The
+run's verdict was SIGNOFF OPEN, and its wall time was 1,246 s on 8 cores (144 CPU-minutes).
+
+The open items are listed in signoff/pending. The compensation benefit is missed because the
+matched source is power-limited at -15 dBm, so one compensated device of six cannot raise the
+current by 30%. The stage-1 pump node reaches -0.71 V at 0 dBm because VB is still 0 V during
+start-up. The Python model, the drawn core and their planted faults are not built yet.
 
 ## 4. Set-up
 

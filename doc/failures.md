@@ -50,3 +50,11 @@ ones say so and stand in signoff/pending too.
 | Degenerating the comparator's second-stage mirror gave a 1.4 us decision. | Its large gates were slewed by about 20 nA. | Small undegenerated devices there, and a tail at twice ICMP. |
 | READY came early after a burst at ff_hot (timer node left at 0.29 V). | The peak-hold capacitor bled away before the timer node emptied. | A larger peak-hold capacitor. |
 | An lvt XMGP in the limiter leaked 0.53 uA at 1.45 V at ff_hot. | Low threshold at the fast hot corner. | Reverted to a regular pfet. |
+
+## 4. Benches
+
+| Failure | Cause | Fix |
+|---|---|---|
+| One mismatch sample of the trim bench hung for its whole time-out. | After `reset`, d_cosim reloaded the trim logic with no ports ("mismatched XSPICE/co-simulator input counts: 4/0") and ngspice stalled. | The trim and the ramps run as two ngspice sessions on the same netlist, with only parameters changed. Samples 1 and 2 at tt gave the same thresholds as the single-session method within 0.01 mV, so both sessions draw the same sample. |
+| A 0.1 ns time-step ceiling moved the wake time at tt from 1.205 to 1.308 us. | Too few points per 433 MHz cycle for the rectifier's conduction angle. | The whole-macro benches keep a 0.05 ns ceiling. |
+| The -18 dBm run took 23 minutes for 15 us. | The whole macro costs about 1.5 minutes per microsecond of RF on a loaded machine. | The run stops at 10 us; VOUT is 0.51 V there and still rising by about 10 mV/us, so WAKE is far off either way. |
