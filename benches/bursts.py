@@ -35,12 +35,7 @@ def bursts_deck(run, code):
     timing = " ".join(f"{name}={time:g}" for name, time in BURSTS.items())
     return f"""* three -10 dBm bursts on the macro at trim code {code}
 {run.includes(macro.ROOT / "benches/rfsource.spice", run.kit_inverter())}
-XDUT   RF VOUT WAKE TRIM3 TRIM2 TRIM1 TRIM0 TRST 0 intwake
-XSRC   RF 0 rfsource dbm=-10 {timing}
-BLOAD  VOUT 0 I = {{2u*tanh(v(VOUT)/0.05)}}
-XWINV  WAKE 0 0 VOUT VOUT WAKEB sky130_fd_sc_hd__inv_1
-CWAKE  WAKE 0 20f
-CWAKEB WAKEB 0 2f
+{macro.macro_environment(source=f"dbm=-10 {timing}")}
 {macro.straps(code)}
 .save v(VOUT) v(WAKE)
 .control

@@ -78,11 +78,11 @@ class Run:
 
 # ---- bench environment ---------------------------------------------------------
 
-def macro_environment(load="2u"):
+def macro_environment(load="2u", source="dbm={dbm} ton={ton} toff={toff}"):
     """The whole macro with its RF source, the 2 uA load with compliance and WAKE's gate load."""
     return f"""
 XDUT   RF VOUT WAKE TRIM3 TRIM2 TRIM1 TRIM0 TRST 0 intwake
-XSRC   RF 0 rfsource dbm={{dbm}} ton={{ton}} toff={{toff}}
+XSRC   RF 0 rfsource {source}
 BLOAD  VOUT 0 I = {{{load}*tanh(v(VOUT)/0.05)}}
 XWINV  WAKE 0 0 VOUT VOUT WAKEB sky130_fd_sc_hd__inv_1
 CWAKE  WAKE 0 20f

@@ -29,7 +29,7 @@ The cells are listed in the table below, one file each under cells/.
 | rect | RF VB VOUT VSS | Dickson of six diode-connected nfet_01v8_lvt, MIM coupling and storage, RC from VB to the stage-1 shunt gate |
 | replica | VREP VSS | diode-connected nfet_01v8_lvt with the shunt device's length |
 | follower | VOUT IN OUT VSS | self-biased PMOS-input five-transistor OTA as a unity-gain follower |
-| iref | VOUT VREF IREP ICMP ILIM VSS | beta-multiplier reference with start-up, VREF near 0.6 V and three current outputs |
+| iref | VOUT VREF IREP ICMP ILIM VSS | degenerated beta-multiplier reference with start-up, VREF near 0.69 V and three current outputs |
 | limiter | VOUT VREF ILIM READY VSS | regulating clamp referred to VREF, start-up clamp while READY is low, fast path while READY is high |
 | divider | VOUT TAP TRIM3 TRIM2 TRIM1 TRIM0 HYS VSS | 6 Mohm res_xhigh_po string, 16 taps through a switch tree, hysteresis segment |
 | wakecmp | VOUT INP INM ICMP TRST WAKE HYS READY VSS | preamp, output stage and time-qualified READY |
