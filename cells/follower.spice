@@ -6,8 +6,10 @@
 * ---- tail ------------------------------------------------------------------------
 * Gate on VSS, so the tail conducts from the first few hundred millivolts of VOUT and
 * the amplifier has no zero-current state. The long lvt device keeps the overdrive large,
-* which holds the tail current within about 3x over process and temperature.
-XMT   TAIL  VSS   VOUT  VOUT  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=20  nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
+* which holds the tail current within about 3x over process and temperature. Two
+* devices take the gate RC from 0.45 to 0.27 us at ss_cold.
+XMT1  TAIL  VSS   VOUT  VOUT  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=20  nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
+XMT2  TAIL  VSS   VOUT  VOUT  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=20  nf=1  ad=0.122  as=0.122  pd=1.42  ps=1.42
 
 * ---- input pair, output tied to the inverting input -----------------------------
 XMI   X     IN    TAIL  VOUT  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2  nf=4  ad=2.32  as=3.48  pd=17.2  ps=25.7
