@@ -4,7 +4,7 @@
 PYTHON ?= python3
 SIGNOFF_OUT ?= build/signoff/intwake
 
-.PHONY: all test signoff clean
+.PHONY: all test signoff clean crossings
 
 all: build/trim_sar.vvp
 
@@ -29,6 +29,17 @@ test:
 
 signoff:
 	signoff run signoff/intwake.toml
+
+# ---- crossings ------------------------------------------------------------------
+# Each block's shortest bench at the crossings of the ranges, outside CI.
+CROSSINGS ?= ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
+TRIM_CROSSINGS ?= sf,fs,ss_passives_low,ff_passives_high,ff_hot_low
+
+crossings: all
+	signoff sim signoff/crossings/intwake.toml startup limdc stab benefit iq --corner $(CROSSINGS) \
+		--out build/signoff/crossings-blocks
+	signoff sim signoff/crossings/intwake.toml trim --corner $(TRIM_CROSSINGS) --at temp=27 --samples 0 \
+		--out build/signoff/crossings-trim
 
 clean:
 	rm -rf build

@@ -127,6 +127,27 @@ def wake_figures(time, vout, wake, t_on, settle_window):
     return figures
 
 
+def wake_budget(time, vout, ready, wake, t_on, level):
+    """Times from t_on to VOUT passing level, to READY and to WAKE (us), and VOUT when READY rises.
+
+    READY and WAKE are read as logic levels of VOUT. Each time is taken at the
+    first rising edge after t_on, and a signal that never rises fails.
+    """
+    marks = {}
+    passes = [t for t in crossings(time, vout, level, "rise") if t > t_on]
+    if not passes:
+        raise MeasureError(f"VOUT never passes {level:g} V after the burst starts")
+    marks["t_vout_us"] = passes[0]
+    for name, signal in (("t_ready_us", ready), ("t_wake_edge_us", wake)):
+        rises = [t for t in logic_edges(time, signal, vout)[0] if t > t_on]
+        if not rises:
+            raise MeasureError(f"{name[2:-3].replace('_edge', '').upper()} never rises after the burst starts")
+        marks[name] = rises[0]
+    figures = {name: (moment - t_on) * 1e6 for name, moment in marks.items()}
+    figures["vout_at_ready_v"] = float(np.interp(marks["t_ready_us"], time, vout))
+    return figures
+
+
 def ramp_threshold(time, vout, wake, edge):
     """VOUT at the first WAKE edge of the given direction during a ramp."""
     rises, falls = logic_edges(time, wake, vout)

@@ -9,8 +9,8 @@ stab: loop gain of the follower and of the limiter's regulating loop
 
 VFLD   fol_v    0         {vdd}
 XFLI   fol_v    fol_ref   fol_rep  fol_cmp  fol_lim  0  iref
-RFLC   fol_cmp  0         1meg
-RFLL   fol_lim  0         1meg
+XFLC   fol_cmp  fol_cmp   0  0  sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XFLL   fol_lim  fol_lim   0  0  sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XFLR   fol_rep  0         replica
 VFLA   fol_in   fol_rep   DC 0 AC 1
 XFLF   fol_v    fol_in    fol_vb   0  follower

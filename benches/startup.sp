@@ -17,8 +17,8 @@ XFOLS  VOUTS  VREPS VBS   0  follower
 XRECS  RFS    VBS   VOUTS 0  rect
 XSRCS  RFS    0  rfsource dbm=-60 ton=1 toff=1.5
 CWRFS  RFS    0  20f
-RCMPS  ICMPS  0  1meg
-RLIMS  ILIMS  0  1meg
+XCMPS  ICMPS  ICMPS 0  0  sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIMS  ILIMS  ILIMS 0  0  sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- slow ramp: 0 to VOUT in 5 us --------------------------------------------------
 VDRVR  DRVR   0  pwl(0 0 10n 0 {tramp_end} {vdd})
@@ -30,10 +30,10 @@ XFOLR  VOUTR  VREPR VBR   0  follower
 XRECR  RFR    VBR   VOUTR 0  rect
 XSRCR  RFR    0  rfsource dbm=-60 ton=1 toff=1.5
 CWRFR  RFR    0  20f
-RCMPR  ICMPR  0  1meg
-RLIMR  ILIMR  0  1meg
+XCMPR  ICMPR  ICMPR 0  0  sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XLIMR  ILIMR  ILIMR 0  0  sky130_fd_pr__nfet_01v8_lvt w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ICMP and ILIM feed their blocks' diode loads; 1 Mohm stands in for them here.
+* ICMP and ILIM each feed a copy of the bias diode of wakecmp and limiter.
 
 .control
 set num_threads=1
@@ -63,12 +63,19 @@ let fol_r = vecmax(off_r) - 5.01u
 let fol_t_us_step = (fol_s gt 0)*abs(fol_s)*1e6
 let fol_t_us_ramp = (fol_r gt 0)*abs(fol_r)*1e6
 
+* reference ready on the ramp, and VOUT at that time
+let ref_ready_ramp = vecmax(out_r)
+meas tran vout_ref_ready_v find v(voutr) at=$&ref_ready_ramp
+let ref_ready_ramp_us = ref_ready_ramp*1e6
+
 let irep_na = irep_s_end*1e9
 let gate_mv = gate_s_end*1e3
 echo "irep_na = $&irep_na"
 echo "gate_mv = $&gate_mv"
 echo "ref_t_us = $&ref_t_us_step"
 echo "ref_t_us = $&ref_t_us_ramp"
+echo "ref_ready_ramp_us = $&ref_ready_ramp_us"
+echo "vout_ref_ready_v = $&vout_ref_ready_v"
 echo "fol_t_us = $&fol_t_us_step"
 echo "fol_t_us = $&fol_t_us_ramp"
 .endc

@@ -9,6 +9,7 @@ import macro
 import measure
 
 TON = 100e-9
+THRESHOLD = 1.20
 
 
 # ---- burst ---------------------------------------------------------------------
@@ -19,10 +20,10 @@ def burst_deck(run, code, dbm, stop):
 .param dbm={dbm} ton={TON} toff=1
 {macro.macro_environment()}
 {macro.straps(code)}
-.save v(VOUT) v(WAKE)
+.save v(VOUT) v(WAKE) v(xdut.ready) v(xdut.vref) v(xdut.vb)
 .control
 tran 0.1n {stop} 0 0.05n uic
-wrdata burst.txt v(VOUT) v(WAKE)
+wrdata burst.txt v(VOUT) v(WAKE) v(xdut.ready) v(xdut.vref) v(xdut.vb)
 .endc
 .end
 """
@@ -39,8 +40,14 @@ def main():
     run = macro.Run()
     code, range_error = macro.trim(run)
     run.simulate("burst", burst_deck(run, code, args.dbm, stop), minutes=15)
-    waves = measure.read_wrdata(run.folder / "burst.txt", ["vout", "wake"])
+    waves = measure.read_wrdata(run.folder / "burst.txt", ["vout", "wake", "ready", "vref", "vb"])
     figures = measure.wake_figures(waves["time"], waves["vout"], waves["wake"], TON, settle_window=0.5e-6)
+    if figures["wake_ok"]:
+        figures.update(measure.wake_budget(waves["time"], waves["vout"], waves["ready"], waves["wake"], TON,
+                                           level=THRESHOLD))
+        end = waves["time"][-1]
+        figures["vref_v"] = measure.settled(waves["time"], waves["vref"], end - 0.5e-6, end)
+        figures["vb_v"] = measure.settled(waves["time"], waves["vb"], end - 0.5e-6, end)
 
     print(f"code = {code}")
     print(f"range_error = {range_error}")

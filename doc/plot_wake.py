@@ -27,7 +27,7 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for item in args.records:
         corner, _, path = item.partition("=")
-        waves = measure.read_wrdata(path, ["vout", "wake"])
+        waves = measure.read_wrdata(path, ["vout", "wake", "ready", "vref", "vb"])
         line, = axis.plot(waves["time"] * 1e6, waves["vout"], label=f"VOUT {corner}")
         axis.plot(waves["time"] * 1e6, waves["wake"], "--", color=line.get_color(), label=f"WAKE {corner}")
     axis.axhline(1.20, color="grey", linewidth=0.6)

@@ -39,6 +39,37 @@ def test_unknown_edge_fails():
 
 # ---- wake figures --------------------------------------------------------------
 
+def budget_waves(t_ready, t_wake):
+    time, vout, _ = ramp_and_step(t_wake)
+    ready = np.where(time >= t_ready, vout, 0.0)
+    wake = np.where(time >= t_wake, vout, 0.0)
+    return time, vout, ready, wake
+
+
+def test_wake_budget_known_times():
+    time, vout, ready, wake = budget_waves(t_ready=1.0e-6, t_wake=1.5e-6)
+    budget = measure.wake_budget(time, vout, ready, wake, t_on=0.1e-6, level=1.2)
+    assert budget["t_vout_us"] == pytest.approx(0.70, abs=0.002)
+    assert budget["t_ready_us"] == pytest.approx(0.90, abs=0.002)
+    assert budget["t_wake_edge_us"] == pytest.approx(1.40, abs=0.002)
+    assert budget["vout_at_ready_v"] == pytest.approx(1.5, abs=0.005)
+
+
+def test_wake_budget_keeps_ready_and_wake_apart():
+    early = measure.wake_budget(*budget_waves(0.9e-6, 1.6e-6), t_on=0.1e-6, level=1.2)
+    late = measure.wake_budget(*budget_waves(1.6e-6, 0.9e-6), t_on=0.1e-6, level=1.2)
+    assert early["t_ready_us"] == pytest.approx(0.8, abs=0.002)
+    assert late["t_ready_us"] == pytest.approx(1.5, abs=0.002)
+    assert early["t_wake_edge_us"] == pytest.approx(late["t_ready_us"], abs=0.002)
+    assert early["vout_at_ready_v"] == pytest.approx(1.35, abs=0.005)
+
+
+def test_wake_budget_without_ready_fails():
+    time, vout, _, wake = budget_waves(1.0e-6, 1.5e-6)
+    with pytest.raises(measure.MeasureError, match="READY"):
+        measure.wake_budget(time, vout, np.zeros_like(time), wake, t_on=0.1e-6, level=1.2)
+
+
 def test_wake_time_from_envelope_midpoint():
     time, vout, wake = ramp_and_step(1.30e-6)
     figures = measure.wake_figures(time, vout, wake, t_on=0.10e-6, settle_window=0.5e-6)
