@@ -6,7 +6,9 @@ intwake design review
 ========
 
 The plan was read against the specification before design work, and the faults below were shown
-on worked cases. A second reading of the plan added the cases R2-1 and R2-2. Each row gives the
+on worked cases. A second reading of the plan added the cases R2-1 and R2-2. The first cut was
+then measured at its corners and at the crossings of the ranges, and a third reading of the
+plan for the drawn core added the cases 11 to 17. Each row gives the
 failing case, its severity, the fix in the design and the bench or run that covers it. Figures
 and their runs are in the datasheet (README, section 3).
 
@@ -100,3 +102,53 @@ The findings are listed in order of severity.
      - blocks wake_clean in use
      - READY falls, and its delay resets, with no bias current once VOUT leaves the working range.
      - bursts (false_wake_bursts): decay to 0.4 V and second rise
+   * - 11
+     - At 27 C sf needs code 13, fs code 4, ff with high passives code 12 and ss with low
+       passives code 4, and 3 sigma of mismatch adds about four codes, so such parts end the
+       search at code 0 or 15.
+     - blocks vth_trimmed_mismatch in production
+     - Find the skew sensitivity and cut it, then size the span with a code to spare at each
+       end. A leak through the lvt hysteresis switch is ruled out: a regular pfet there left sf
+       at code 13 and moved fs to code 3. VREF itself moves by 5.5% between sf and fs, which
+       accounts for the whole skew, and the comparator offset by 1.5 mV.
+     - make crossings (trim at sf, fs and both passive crossings). Open as trim-span in
+       signoff/pending.
+   * - 12
+     - WAKE waits for READY after VOUT passes 1.20 V, so a model without a READY state misses the
+       start-up time by more than 15%.
+     - blocks model_startup
+     - The wake bench records READY, VREF and VB and prints the wake-time budget.
+     - wake (t_vout_us, t_ready_us, t_wake_edge_us) at every corner. The model is not built yet.
+   * - 13
+     - The replica cannot abut the shunt device inside closed stage-1 rings, and an opened ring
+       leaves the replica as the nearest collector of the pump node's start-up injection.
+     - costs margin, not visible in simulation
+     - Closed rings, the replica just outside them with the same orientation, finger width and
+       dummies.
+     - DRC and LVS of the drawn core, not done yet (core-layout in signoff/pending).
+   * - 14
+     - The CI time table left out the trim ramps, the model corners and the extracted core.
+     - minor
+     - Table rebuilt with every item, about 128 CPU-minutes.
+     - CI wall time in the datasheet. The trim ramps are not shortened yet (cpu-budget in
+       signoff/pending).
+   * - 15
+     - comp_benefit at 1.09 against 1.3, with the rectifier power-limited at -15 dBm.
+     - blocks comp_benefit for this architecture
+     - Recorded out of reach with three attempt records. The benefit bench prints absorbed and
+       delivered power of both rectifiers.
+     - benefit (p_rf_fol_uw, p_dc_fol_uw, p_rf_gnd_uw, p_dc_gnd_uw, ratio)
+   * - 16
+     - The stage-1 pump node reaches -0.71 V during start-up at 0 dBm, and stage 3's p-well can
+       forward-bias into the deep n-well.
+     - costs margin, injection hazard
+     - Closed p+ and n-well rings around stage 1 in the drawn core. The limit bench prints the
+       settled minimum and the p-well forward bias.
+     - limit (pump_min_v, pump_min_settled_v, pwell_fwd_0dbm_v, pwell_fwd_m10dbm_v). The rings
+       wait for the drawn core.
+   * - 17
+     - The benefit, start-up and stability benches loaded ICMP and ILIM with 1 Mohm instead of
+       the next stage's input.
+     - minor
+     - Each is loaded by a copy of its bias diode in wakecmp and limiter.
+     - benefit, startup, stab

@@ -102,10 +102,89 @@ mismatch samples, none at either end of the range. VOUT and WAKE of the wake ben
 corners are plotted in doc/wake.png (drawn by doc/plot_wake.py from that run's records). The
 run's verdict was SIGNOFF OPEN, and its wall time was 1,246 s on 8 cores (144 CPU-minutes).
 
-The open items are listed in signoff/pending. The compensation benefit is missed because the
-matched source is power-limited at -15 dBm, so one compensated device of six cannot raise the
-current by 30%. The stage-1 pump node reaches -0.71 V at 0 dBm because VB is still 0 V during
-start-up. The Python model, the drawn core and their planted faults are not built yet.
+### 3.1 Wake-time budget
+
+The wake bench records VOUT, READY, WAKE, VREF and VB, and splits the wake time as listed below
+(`signoff sim signoff/intwake.toml wake --corner CORNER`, commit e11d9a7, schematic). Times run
+from the envelope's 50% point, and READY and WAKE are read as logic levels of VOUT.
+
+| Corner | Code | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VOUT at READY (V) | VOUT at 6 us (V) | VREF (V) | VB (V) |
+|---|---|---|---|---|---|---|---|---|
+| tt      | 8  | 0.691 | 0.848 | 1.419 | 1.375 | 1.556 | 0.704 | 0.357 |
+| ss_cold | 6  | 0.790 | 1.228 | 1.634 | 1.592 | 1.651 | 0.723 | 0.432 |
+| ff_hot  | 10 | 0.626 | 0.605 | 1.252 | 1.163 | 1.436 | 0.691 | 0.255 |
+
+WAKE follows READY by 0.4 to 0.65 us, so neither the threshold crossing nor READY alone sets the
+wake time. At ff_hot VOUT is still rising at 6 us, because the start-up clamp is released slowly
+after READY, so vout_m10dbm there is read on a rising output.
+
+### 3.2 Gate RC and reference start-up
+
+Two tail devices in the follower bring the shunt-gate time constant to 0.267 us at ss_cold
+(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 0.756 us. On the
+ss_cold start-up ramp the reference current is within 5% of its final value at 4.00 us, with
+VOUT at 0.957 V, below the 1.10 V by which it must have settled (startup bench, both at
+commit e11d9a7).
+
+The p-well and deep n-well diodes of the rectifier move the wake bench by little. With them,
+t_wake was 1.411 us and VOUT 1.559 V at tt, and without them 1.406 us and 1.552 V
+(`signoff sim signoff/intwake.toml wake --corner tt` on commit db47868, once as committed and
+once with the rectifier's XJ diodes removed). The schematic keeps them until the rectifier is
+drawn.
+
+### 3.3 Crossings
+
+Each block's shortest bench was run once at the crossings of the specification's ranges with
+`make crossings` (commit e11d9a7, schematic). The corners are ss_cold, ff_hot_low (ff, 70 C,
+VOUT forced to 1.10 V), ss_passives_low (ss, 27 C, resistors and capacitors low) and
+ff_passives_high (ff, 27 C, resistors and capacitors high). The figures are listed below.
+
+| Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
+|---|---|---|---|---|
+| ref_startup, worst of step and ramp (us) | 0.951 | 0.362 | 0.626 | 0.748 |
+| VOUT when the reference is ready on the ramp (V) | 0.957 | 1.069 | 1.068 | 0.990 |
+| follower_startup (us) | 0.756 | 0.467 | 0.826 | 0.673 |
+| follower phase margin (deg) | 93.3 | 94.5 | 90.5 | 102.5 |
+| limiter phase margin, worst (deg) | 57.2 | 88.7 | 63.4 | 67.3 |
+| start-up clamp at 1.25 V (uA) | 0.366 | 1.611 | 0.541 | 0.528 |
+| start-up clamp 200 uA point (V) | 1.824 | 1.557 | 1.788 | 1.632 |
+| regulating clamp at 1.45 V (uA) | 0.049 | 0.530 | 0.072 | 0.136 |
+| regulating clamp 200 uA point (V) | 1.797 | 1.721 | 1.846 | 1.660 |
+| highest VOUT in the 200 uA handover (V) | 1.827 | 1.763 | **1.977** | 1.701 |
+| own current (uA) | 0.877 | 2.024 | 1.173 | 1.411 |
+| compensation ratio at -15 dBm | 1.122 | 1.050 | 1.116 | 1.066 |
+
+The trim bench was run at 27 C at the crossings that move the untrimmed threshold most, with
+the same command (mismatch samples left out). Every search ended inside the range, and the
+results are listed below.
+
+| Corner | Code | Untrimmed threshold (V) | Trimmed rising threshold (V) | Hysteresis (mV) |
+|---|---|---|---|---|
+| sf               | 13 | 1.131 | 1.204 | 86.9 |
+| fs               | 4  | 1.262 | 1.196 | 72.2 |
+| ss_passives_low  | 4  | 1.264 | 1.198 | 83.6 |
+| ff_passives_high | 12 | 1.138 | 1.197 | 82.1 |
+| ff_hot_low       | 10 | 1.170 | 1.200 | 77.9 |
+
+sf and fs lie three and four codes from the ends of the range, while 3 sigma of mismatch spans
+about four codes, so the span does not yet hold process skew and mismatch together (trim-span in
+signoff/pending).
+
+The handover from the start-up clamp to the regulating clamp passes 1.95 V at ss_passives_low,
+and that case is open in signoff/pending. The own current exceeds 1.8 uA only at ff_hot_low, a
+case outside the typical corner where the specification states it.
+
+### 3.4 Open items
+
+The open items are listed in signoff/pending. comp_benefit is recorded as out of reach with
+three attempt records (doc/attempts), because a power-limited rectifier with one compensated
+device of six cannot gain 30% in current. The benefit bench prints the absorbed and delivered
+powers of both rectifiers on every run, for example 18.3 and 5.13 uW against 17.3 and 4.58 uW at
+ss_cold (commit e11d9a7). The stage-1 pump node reaches -0.71 V at 0 dBm because VB is still
+0 V during start-up, and settles at -0.38 V at tt with READY high. Stage 3's p-well is
+forward-biased into the deep n-well by up to 0.72 V at 0 dBm and 0.65 V at -10 dBm at tt. The
+trim span against process skew and mismatch, the drawn core, the Python model and their planted
+faults are not done yet.
 
 ## 4. Set-up
 

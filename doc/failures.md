@@ -11,7 +11,9 @@ ones say so and stand in signoff/pending too.
 | The stage-1 pump node reaches -0.63 to -0.71 V at 0 dBm against the -0.3 V of the architecture. | During start-up VB is still 0 V until VOUT powers the follower, so the shunt device is a plain diode and the node clamps near its threshold and on its substrate junction. A shunt four times wider reaches only -0.30 to -0.35 V settled and raises the gate ripple to 57 to 74 mV. | Open. W/L stays at 100. |
 | The kit's pw2dn and ps2dn junction models, and pw2nd with its default series resistance, stalled the transient (time step too small, or a hang). | Their series resistance is nearly zero. | pd2nw_05v5 with rs_int=0 stands in at the drawn areas, which overstates the well capacitance two to three times; the rectifier's file says so. |
 | The lvt diodes at L 0.15 um gave half the current of L 0.35 um at 0.45 V (a quarter at ss_cold). | The lvt model's reverse short-channel effect. | Series devices at L 0.35 um. |
-| The gate RC time constant with the follower's output resistance is 0.45 us at ss_cold against 0.3 us. | The follower's output resistance at 145 nA. | Open; the follower already takes 255 nA at tt against a 200 nA share. |
+| The gate RC time constant with the follower's output resistance was 0.45 us at ss_cold against 0.3 us. | The follower's output resistance at 145 nA of tail current. | Two tail devices in place of one. The time constant is 0.27 us at ss_cold (`signoff sim signoff/intwake.toml stab --corner ss_cold`, fol_tau_us, commit e11d9a7), and own current rises from 0.75 to 0.88 uA there. |
+| Stage 3's p-well, which sits on its anode P3, is forward-biased into the deep n-well by up to 0.72 V at 0 dBm and 0.65 V at -10 dBm at tt (`signoff sim signoff/intwake.toml limit --corner tt`, commit e11d9a7). | P3 rises above VOUT by a diode drop while XMD3 conducts, and the body-to-anode tie puts that on the p-well junction, which can inject through the vertical pnp into the substrate. | Open. The limit bench prints the figure at every corner. |
+| The stage-1 pump node settles at -0.38 V at 0 dBm with READY high at tt, against -0.3 V (same run). | The 0 dBm swing on the pump node against a shunt device biased just below threshold. | Open, with pump_node_min. |
 | The follower loop cannot be broken by an L/C break inside the cell. | The inverting input is tied to the output inside the subcircuit. | The stability bench takes the loop gain from the closed-loop response as H/(1-H), which agreed with a true break within 0.5 degrees in a scratch copy. |
 
 ## 2. Trim logic
@@ -48,6 +50,8 @@ ones say so and stand in signoff/pending too.
 | The untrimmed threshold spread over mismatch with a sigma of about 100 mV at VOUT, and 6 of 20 samples ended the search at code 0 or 15 (`signoff sim signoff/intwake.toml trim --corner tt --samples 20`). | The lvt pfet has twice the nfet's mismatch (10.9 against 5.5 mV um), and the VREF branch was copied through 1 by 1 um lvt pfet mirrors in weak inversion, about 30% sigma each. | VREF is taken inside the core branch, the core and output mirrors are 4 by 2 um with resistive degeneration, and the comparator pair is 4 by 2 um over a degenerated 2 by 2 um load. The sigma fell to about 17 mV, and VREF's supply slope to 0.04 to 0.06 V per volt. |
 | The degenerated core started more than 1 us late. | The core's large gate load charged only through R2. | A start-up path that charges it from VOUT, a larger kick capacitor and a wider start-up device. |
 | Degenerating the comparator's second-stage mirror gave a 1.4 us decision. | Its large gates were slewed by about 20 nA. | Small undegenerated devices there, and a tail at twice ICMP. |
+| The limiter's handover from the start-up clamp to the regulating clamp at 200 uA peaks at 1.977 V with ss transistors and low resistors and capacitors at 27 C (`make crossings`, limdc vmax_v, commit e11d9a7), against 1.83 V at ss_cold. | Not analysed yet. Low resistors speed the release of the start-up clamp while the slow regulating amplifier has not taken over. | Open, listed in signoff/pending. |
+| The untrimmed threshold at 27 C is 1.131 V at sf and 1.262 V at fs, 1.264 V with ss transistors and low passives and 1.138 V with ff transistors and high passives, so those parts trim to codes 13, 4, 4 and 12 and leave about one code of span for 3 sigma of mismatch (`make crossings`, commit e11d9a7). | Not found. A leak of the lvt hysteresis switch XMHS across XRH is ruled out: with a regular pfet there, sf stayed at 1.131 V (code 13) and fs moved to 1.271 V (code 3) (`signoff sim signoff/crossings/intwake.toml trim --corner sf,fs --at temp=27 --samples 0` on a scratch change of commit e11d9a7). The reference moves instead. A scratch deck of iref and wakecmp alone at VOUT = 1.20 V and 27 C, run with `ngspice -b` and the kit's combined models at each corner on commit e11d9a7, gave VREF of 0.652, 0.689 and 0.727 V at sf, tt and fs, which predicts untrimmed thresholds of 1.135 and 1.266 V, while the comparator's trip offset moved only from 3.1 to 4.6 mV. The PTAT current of the beta multiplier, which sets about 0.22 V of VREF through R2, is the part that follows pfet against nfet strength; why is not found yet. | Open, as trim-span in signoff/pending. |
 | READY came early after a burst at ff_hot (timer node left at 0.29 V). | The peak-hold capacitor bled away before the timer node emptied. | A larger peak-hold capacitor. |
 | An lvt XMGP in the limiter leaked 0.53 uA at 1.45 V at ff_hot. | Low threshold at the fast hot corner. | Reverted to a regular pfet. |
 
@@ -57,4 +61,5 @@ ones say so and stand in signoff/pending too.
 |---|---|---|
 | One mismatch sample of the trim bench hung for its whole time-out. | After `reset`, d_cosim reloaded the trim logic with no ports ("mismatched XSPICE/co-simulator input counts: 4/0") and ngspice stalled. | The trim and the ramps run as two ngspice sessions on the same netlist, with only parameters changed. Samples 1 and 2 at tt gave the same thresholds as the single-session method within 0.01 mV, so both sessions draw the same sample. |
 | A 0.1 ns time-step ceiling moved the wake time at tt from 1.205 to 1.308 us. | Too few points per 433 MHz cycle for the rectifier's conduction angle. | The whole-macro benches keep a 0.05 ns ceiling. |
+| One run of the stability bench at ss_cold put the full-clamp copy of the limiter loop at -0.71 V (lim_vout_full_v) and read a phase margin of 94.8 degrees from it. | The operating point of that copy depends on the rest of the deck, and a wrong one is found silently. The light-clamp margin (57.2 degrees), which sets limiter_pm, was not affected. | Open. The bench prints lim_vout_full_v, which was 1.66 to 1.85 V in every later run. |
 | The -18 dBm run took 23 minutes for 15 us. | The whole macro costs about 1.5 minutes per microsecond of RF on a loaded machine. | The run stops at 10 us; VOUT is 0.51 V there and still rising by about 10 mV/us, so WAKE is far off either way. |

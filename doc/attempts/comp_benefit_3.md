@@ -26,8 +26,8 @@ the ratio stays near 1.09.
 
 At -15 dBm with a conjugate match the rectifier is power-limited. The benefit bench prints the
 RF power that each rectifier absorbs and the DC power that it delivers. At ss_cold on the design as now
-built (`signoff sim signoff/intwake.toml benefit --corner ss_cold`, on the commit that adds this
-record), the compensated rectifier absorbs 18.3 uW of the 31.6 uW available and delivers
+built (`signoff sim signoff/intwake.toml benefit --corner ss_cold`, on commit
+e11d9a7), the compensated rectifier absorbs 18.3 uW of the 31.6 uW available and delivers
 5.13 uW into 1.20 V (28%), against 17.3 and 4.58 uW for the grounded one (26%). With six
 devices whose drops add to about 2 V, the current ratio stays near (VOUT + total drop) /
 (VOUT + total drop - one drop), about 1.07 to 1.13 for one compensated device. A ratio of 1.3
