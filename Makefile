@@ -6,7 +6,18 @@ SIGNOFF_OUT ?= build/signoff/intwake
 
 .PHONY: all test signoff clean crossings
 
-all: build/trim_sar.vvp
+all: build/trim_sar.vvp layout
+
+# ---- layout --------------------------------------------------------------------
+MAGIC_RC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+.PHONY: layout
+
+layout: layout/core.tcl
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null >build/layout.log 2>&1 \
+		|| { cat build/layout.log; exit 1; }
+	@test -s build/layout/replica.gds && test -s build/layout/follower.gds \
+		|| { echo "layout: a cell's GDS was not written"; exit 1; }
 
 # ---- logic ---------------------------------------------------------------------
 .PHONY: logic-bench flow-bench

@@ -20,9 +20,8 @@ XMF   OUT   OUT   TAIL  VOUT  sky130_fd_pr__pfet_01v8_lvt  w=16  l=2  nf=4  ad=2
 XMD   X     X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=8   l=2  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.2
 XMM   OUT   X     VSS   VSS   sky130_fd_pr__nfet_01v8_lvt  w=8   l=2  nf=2  ad=1.16  as=2.32  pd=8.58  ps=17.2
 
-* ---- wire loads ------------------------------------------------------------------
-CWX    X     VSS  2f
-CWTAIL TAIL  VSS  2f
-CWOUT  OUT   VSS  2f
+* ---- layout ----------------------------------------------------------------------
+* Drawn in layout/core.tcl, so this file carries no wire loads. The pair's dummies sit on
+* TAIL and the mirror's on X, and extraction gives those nets their capacitance.
 
 .ends follower

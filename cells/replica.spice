@@ -3,9 +3,8 @@
 * ------------------------------------------------------------------------------
 .subckt replica VREP VSS
 
-* same finger width and length as the shunt device, W/L 2/3 of it
+* Same finger width and length as the shunt device, W/L 2/3 of it. Drawn in
+* layout/core.tcl with a dummy finger at each end, so this file carries no wire load.
 XM1  VREP  VREP  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=10  l=0.15  nf=4  ad=1.45  as=2.17  pd=11.2  ps=16.7
-
-CWREP  VREP  VSS  2f
 
 .ends replica
