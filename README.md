@@ -183,16 +183,16 @@ powers of both rectifiers on every run, for example 18.3 and 5.13 uW against 17.
 ss_cold (commit e11d9a7). The stage-1 pump node reaches -0.71 V at 0 dBm because VB is still
 0 V during start-up, and settles at -0.38 V at tt with READY high. Stage 3's p-well is
 forward-biased into the deep n-well by up to 0.72 V at 0 dBm and 0.65 V at -10 dBm at tt. The
-trim span against process skew and mismatch, the drawn core, the Python model and their planted
-faults are not done yet.
+trim span against process skew and mismatch, the drawn rectifier, the Python model and its
+planted fault are not done yet.
 
 ## 4. Set-up
 
 The project needs `signoff`, the sign-off command of this machine, and only its last line
 SIGNOFF PASS means signed off (SIGNOFF OPEN means that every failure is on signoff/pending). It
 also needs ngspice 45 with d_cosim, Icarus Verilog, Yosys, OpenROAD with its flow scripts in
-$FLOW_HOME, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy, scipy, pytest and
-matplotlib. `.ci/run` installs the Python packages and the Debian packages it uses.
+$FLOW_HOME, Magic, Netgen and KLayout, the SKY130 PDK under $PDK_ROOT, and Python 3 with numpy,
+scipy, pytest and matplotlib. `.ci/run` installs the Python packages and the Debian packages it uses.
 
 The typical wake bench (a trim at 27 C, then a -10 dBm burst on the whole macro) runs and prints
 its figures with:
@@ -207,7 +207,7 @@ The tests run with:
 make test
 ```
 
-CI (`.ci/run`) builds the trim logic, runs `make test`, then `signoff run` on each configuration
+CI (`.ci/run`) builds the trim logic and the drawn cells (`make all`, which runs `make layout`), runs `make test`, then `signoff run` on each configuration
 in signoff/, and prints signoff/pending.
 
 ## 5. Verification
@@ -231,6 +231,40 @@ fewer corners.
 | pce | deck | efficiency into 100 kohm at -10 dBm |
 | logic | command | self-checking bench of the trim search and a reset test in Icarus |
 | flow | command | the stock OpenROAD flow on sky130hd for the trim logic, slow and fast corners, 5% derate |
+| replica_cell | deck | the extracted replica alone at 50 nA (signoff/replica.toml) |
+| follower_cell | deck | the extracted follower alone with the gate filter as load (signoff/follower.toml) |
+
+`make crossings` runs the block benches and the trim at the crossing corners of
+signoff/crossings/intwake.toml, outside CI.
 
 Design failures met on the way are kept in doc/failures.md, and the design review table in
 doc/design_review.rst.
+
+## 6. Layout
+
+The replica and the follower are drawn by layout/core.tcl in Magic from the kit's device
+generators, with the wiring as explicit rectangles and every port labelled on metal. `make
+layout` writes build/layout/replica.gds and build/layout/follower.gds. The replica is one
+nfet_01v8_lvt of six 2.5 um fingers at L 0.15 um, the finger width and length of the stage-1
+shunt device, whose end fingers are shorted dummies. The follower's tail pair forms one
+two-finger device, its input pair is interdigitated as IN IN OUT OUT OUT OUT IN IN between two
+dummies, and its mirror as D M M D between two dummies. The cells are plotted below (doc/core_layout.png, drawn by doc/plot_layout.py
+from `make layout` at commit 55c03ae).
+
+![replica and follower](doc/core_layout.png)
+
+Each drawn cell has a configuration of kind analog (signoff/replica.toml, signoff/follower.toml)
+at tt, ss_cold and ff_hot, which requires zero DRC errors in the kit's KLayout deck and Magic's
+rules, an LVS match, and one row of its own on the extracted cell. Their results are listed
+below.
+
+| Cell | Area (um2) | Row | Limit | Worst | Where |
+|---|---|---|---|---|---|
+| replica  | 19.9  | replica_voltage, VREP at 50 nA (V)            | 0.2 to 0.5   | 0.231 (0.441 at the other end) | ff_hot (ss_cold) |
+| follower | 383.1 | follower_offset, OUT against IN near 0.35 V (mV) | -10 to 10 | 1.79 | ss_cold |
+
+The planted layout fault (tests/faults/replica_length.patch) draws the replica at L 0.18 um, and
+the replica's LVS refuses it. In signoff/intwake.toml the two cells carry their layouts with
+parasitics "c", so every whole-macro bench runs their extracted netlists, and the schematics no
+longer carry wire loads. The rectifier is not drawn yet, so the rows that the specification
+states on the extracted core are judged with the rectifier as schematic.
