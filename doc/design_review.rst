@@ -125,7 +125,8 @@ The findings are listed in order of severity.
      - costs margin, not visible in simulation
      - Closed rings, the replica just outside them with the same orientation, finger width and
        dummies.
-     - DRC and LVS of the drawn core, not done yet (core-layout in signoff/pending).
+     - signoff/replica.toml (DRC, LVS, replica_voltage) and the planted replica-length fault.
+       The rectifier and its rings are not drawn yet (core-layout in signoff/pending).
    * - 14
      - The CI time table left out the trim ramps, the model corners and the extracted core.
      - minor
