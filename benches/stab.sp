@@ -64,6 +64,11 @@ XLCF  lim_cf  lim_cf  0  0  sky130_fd_pr__nfet_01v8_lvt w=1  l=2    ad=0.29 as=0
 FLRF  0       lim_tf  VLSF  1
 RLTF  lim_tf  0       300k
 XLTF  lim_tf  0       cstore
+
+* Both copies start their operating point near the clamp level. Without a guess the
+* full copy sometimes settled with its VOUT pin near -1 V, where the loop is dead,
+* and a guess of 1.8 V still failed at tt.
+.nodeset v(lim_el)=1.75 v(lim_pl)=1.75 v(lim_ef)=1.75 v(lim_pf)=1.75
 * ---- end limiter loop ---------------------------------------------------------
 
 .control

@@ -61,5 +61,5 @@ ones say so and stand in signoff/pending too.
 |---|---|---|
 | One mismatch sample of the trim bench hung for its whole time-out. | After `reset`, d_cosim reloaded the trim logic with no ports ("mismatched XSPICE/co-simulator input counts: 4/0") and ngspice stalled. | The trim and the ramps run as two ngspice sessions on the same netlist, with only parameters changed. Samples 1 and 2 at tt gave the same thresholds as the single-session method within 0.01 mV, so both sessions draw the same sample. |
 | A 0.1 ns time-step ceiling moved the wake time at tt from 1.205 to 1.308 us. | Too few points per 433 MHz cycle for the rectifier's conduction angle. | The whole-macro benches keep a 0.05 ns ceiling. |
-| One run of the stability bench at ss_cold put the full-clamp copy of the limiter loop at -0.71 V (lim_vout_full_v) and read a phase margin of 94.8 degrees from it. | The operating point of that copy depends on the rest of the deck, and a wrong one is found silently. The light-clamp margin (57.2 degrees), which sets limiter_pm, was not affected. | Open. The bench prints lim_vout_full_v, which was 1.66 to 1.85 V in every later run. |
+| The stability bench's full-clamp copy of the limiter loop found a wrong operating point (VOUT pin at -0.71 V, later -1.03 V at ss_cold and -0.79 V at tt), and in the CI run of commit c645877 that voided the whole ss_cold run, follower_pm included. | The operating point of that copy depends on the rest of the deck, which changed when the follower became extracted, and Newton iteration can end far from the clamped point. A nodeset at 1.8 V fixed ss_cold and broke tt, and gmin and source stepping failed at every corner. | A nodeset of both copies' VOUT pins at 1.75 V, inside every corner's clamp level. tt, ss_cold and ff_hot then gave 1.749, 1.797 and 1.722 V (`signoff sim signoff/intwake.toml stab --corner tt,ss_cold,ff_hot`). The bench prints lim_vout_full_v beside the margins. |
 | The -18 dBm run took 23 minutes for 15 us. | The whole macro costs about 1.5 minutes per microsecond of RF on a loaded machine. | The run stops at 10 us; VOUT is 0.51 V there and still rising by about 10 mV/us, so WAKE is far off either way. |
