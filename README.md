@@ -53,36 +53,37 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 
 ## 3. Results
 
-Every figure below comes from one run of `.ci/run` (which calls `signoff run
-signoff/intwake.toml`) on a fresh clone of commit ab94335, with the three corners tt, ss_cold
-and ff_hot. All are from schematics with junction areas and estimated wire loads. The core is
-not drawn yet, so the rows that the specification states on the extracted core are judged on
-the schematic too. The table lists the worst value over the corners and the corner where it
-lies.
+Every figure below comes from one run of `.ci/run` (which calls `signoff run` on each
+configuration in signoff/) on a fresh clone of commit 70e1d34, with the three corners tt,
+ss_cold and ff_hot. The replica and the follower are drawn, and the whole-macro benches run
+their extracted netlists (section 6). Every other block is a schematic with junction areas and
+estimated wire loads. The rectifier is not drawn yet, so the rows that the specification states
+on the extracted core are judged with the rectifier as schematic. The table lists the worst value
+over the corners and the corner where it lies.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | met |
-| t_wake, RF on at -10 dBm to WAKE (us) | at most 2 | 1.626 | ss_cold (tt 1.411, ff_hot 1.244) | met |
+| t_wake, RF on at -10 dBm to WAKE (us) | at most 2 | 1.642 | ss_cold (tt 1.426, ff_hot 1.257) | met |
 | wake_clean, early WAKE pulses | 0 | 0 | every corner | met |
-| vout_m10dbm, output at -10 dBm into 2 uA (V) | at least 1.35 | 1.440 | ff_hot (tt 1.559, ss_cold 1.654) | met |
-| comp_benefit, compensated over grounded current | at least 1.3 | 1.092 | tt | missed |
-| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.194 to 1.203 | corners, 0 to 70 C | met |
-| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.183 to 1.221 | tt, 0 to 70 C | met |
+| vout_m10dbm, output at -10 dBm into 2 uA (V) | at least 1.35 | 1.436 | ff_hot (tt 1.556, ss_cold 1.651) | met |
+| comp_benefit, compensated over grounded current | at least 1.3 | 1.092 | tt | out of reach |
+| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.194 to 1.204 | corners, 0 to 70 C | met |
+| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.185 to 1.220 | tt, 0 to 70 C | met |
 | vth_untrimmed, code 8 (V, reported) | none | 1.165 to 1.233 | corners, 0 to 70 C | measured |
-| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.138 to 1.267 | tt, 0 to 70 C | measured |
-| hysteresis (mV) | at least 50 | 64.8 | ff_hot 70 C | met |
-| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.763 | ss_cold | met |
-| own_current at 1.20 V (uA) | at most 1.8 | 0.995 | tt | met |
+| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.146 to 1.249 | tt, 0 to 70 C | measured |
+| hysteresis (mV) | at least 50 | 65.0 | ff_hot 70 C | met |
+| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.762 | ss_cold | met |
+| own_current at 1.20 V (uA) | at most 1.8 | 1.229 | tt | met |
 | model_startup (%) | at most 15 | none | tt | not built |
-| follower_pm (deg) | at least 60 | 90.7 | ss_cold | met |
+| follower_pm (deg) | at least 60 | 91.3 | ss_cold | met |
 | ref_startup (us) | at most 1.0 | 0.951 | ss_cold | met |
-| follower_startup (us) | at most 2.0 | 1.401 | ss_cold | met |
+| follower_startup (us) | at most 2.0 | 1.381 | ss_cold | met |
 | limiter_pm (deg) | at least 45 | 57.2 | ss_cold | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0 | logic | met |
 | flow_violations, slack_slow, slack_fast (ns) | 0, at least 0 | 0, 4.535, 0.257 | flow | met |
 | wake_m18dbm (stretch) | 1 | 0 | tt | missed |
-| pce, into 100 kohm at -10 dBm (%, stretch) | at least 20 | 13.4 | tt | missed |
+| pce, into 100 kohm at -10 dBm (%, stretch) | at least 20 | 13.1 | tt | missed |
 
 The project's own rows, from the design review, are listed next.
 
@@ -90,17 +91,20 @@ The project's own rows, from the design review, are listed next.
 |---|---|---|---|---|
 | false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold, ff_hot | met |
 | pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | missed |
-| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.882 | ss_cold | met |
-| limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.760 | ss_cold | met |
+| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.846 | ss_cold | met |
+| limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.759 | ss_cold | met |
 | limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.530 | ff_hot | met |
 | limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.797 | ss_cold | met |
 | startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.611 | ff_hot | met |
 | startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | met |
+| replica_voltage, extracted replica at 50 nA (V) | 0.2 to 0.5 | 0.231 | ff_hot | met |
+| follower_offset, extracted follower (mV) | -10 to 10 | 1.79 | ss_cold | met |
 
-The trim codes found at 27 C were 8 at tt, 6 at ss_cold and 10 at ff_hot, and 6 to 10 over the
-mismatch samples, none at either end of the range. VOUT and WAKE of the wake bench at the three
-corners are plotted in doc/wake.png (drawn by doc/plot_wake.py from that run's records). The
-run's verdict was SIGNOFF OPEN, and its wall time was 1,246 s on 8 cores (144 CPU-minutes).
+The planted faults (the limiter sense-divider swap, the logic range-flag slip and the replica
+drawn at L 0.18 um) were all caught. The run ended SIGNOFF PASS for replica and follower and
+SIGNOFF OPEN for intwake, and its wall time was 1,364 s on 8 cores. The trim ramps and the sens
+bench are not yet shortened, so the CPU time stays near the first cut's 140 CPU-minutes
+(cpu-budget in signoff/pending).
 
 ### 3.1 Wake-time budget
 
@@ -121,7 +125,8 @@ after READY, so vout_m10dbm there is read on a rising output.
 ### 3.2 Gate RC and reference start-up
 
 Two tail devices in the follower bring the shunt-gate time constant to 0.267 us at ss_cold
-(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 0.756 us. On the
+(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 0.756 us with the
+follower as schematic (1.381 us on the extracted follower at commit 70e1d34). On the
 ss_cold start-up ramp the reference current is within 5% of its final value at 4.00 us, with
 VOUT at 0.957 V, below the 1.10 V by which it must have settled (startup bench, both at
 commit e11d9a7).
