@@ -3,7 +3,7 @@ replica_cell: replica voltage at the bias current
 * replica_cell.sp  replica alone at its nominal IREP
 * ------------------------------------------------------------------------------
 
-* ---- 50 nA from the supply through a source resistance ----------------------------
+* ---- 50 nA from the supply, the nominal IREP --------------------------------------
 VDD   vdd   0    {vdd}
 IREP  vdd   vrep 50n
 XREP  vrep  0    replica
