@@ -105,18 +105,39 @@ TRIM_STOP = 52e-6
 TRIM_READ = 51e-6
 
 # Threshold ramps after the trim: start-up to 1.00 V, then 10 mV/us up and down
-# at the trimmed code; the code then moves to 8 under a TRST pulse, and VOUT
-# ramps up once more for the untrimmed threshold.
-RAMP = [(0, 0), (2e-6, 1.0), (6e-6, 1.0), (51e-6, 1.45), (53e-6, 1.45), (100e-6, 0.98),
-        (103e-6, 1.0), (148e-6, 1.45)]
+# across the trimmed window at the found code; the code then moves to 8 under a
+# TRST pulse, and VOUT ramps up once more across the untrimmed threshold that the
+# found code implies. The last ramp's ends are parameters, so the trim and the ramps
+# run on one netlist.
+RAMP = [(0, 0), (2e-6, 1.0), (6e-6, 1.0), (7e-6, 1.08), (29e-6, 1.30), (31e-6, 1.30), (63e-6, 0.98),
+        (66e-6, 0.98), (67e-6, "untrimmed_low"), (83e-6, "untrimmed_high")]
 RAMP_SETTLED = 5.5e-6
-RAMP_UP_END = 53e-6
-RAMP_SWITCH = 100e-6
-RAMP_UNTRIMMED = 103e-6
+RAMP_UP_END = 31e-6
+RAMP_SWITCH = 63e-6
+RAMP_UNTRIMMED = 66e-6
 UNTRIMMED_CODE = 8
+LSB = 0.016
+UNTRIMMED_REACH = 0.08
 
 
-def trim_circuit(run, ramps=(RAMP,), strapped=0, code=0, switch=1.0):
+def untrimmed_window(code):
+    """(low, high) end of the last ramp: the threshold at code 8 that the found code implies, +-80 mV."""
+    centre = 1.20 - LSB * (code - UNTRIMMED_CODE)
+    return centre - UNTRIMMED_REACH, centre + UNTRIMMED_REACH
+
+
+def ramp_points(code):
+    """RAMP with the last ramp's ends set for the found code, as (time, volts) pairs."""
+    low, high = untrimmed_window(code)
+    ends = {"untrimmed_low": low, "untrimmed_high": high}
+    return [(time, ends.get(volts, volts)) for time, volts in RAMP]
+
+
+def pwl_value(volts):
+    return f"{{{volts}}}" if isinstance(volts, str) else f"{volts:g}"
+
+
+def trim_circuit(run, ramps=(RAMP,), strapped=0, code=0, switch=1.0, untrimmed=(1.12, 1.28)):
     """The macro with VOUT forced through 1 kohm and the trim logic as tester.
 
     With strapped = 0 the pins go to the tester and VOUT is held at 1.20 V.
@@ -125,8 +146,9 @@ def trim_circuit(run, ramps=(RAMP,), strapped=0, code=0, switch=1.0):
     to UNTRIMMED_CODE under a 2 us TRST pulse. The trim and the ramps run as two
     ngspice sessions on this same netlist, which draw the same mismatch sample;
     one session with reset is avoided, because d_cosim can hang when it reloads.
+    untrimmed gives the ends of RAMP's last ramp.
     """
-    sources = "\n".join(f"VRAMP{k} RAMP{k} 0 PWL({' '.join(f'{time:g} {volts:g}' for time, volts in ramp)})"
+    sources = "\n".join(f"VRAMP{k} RAMP{k} 0 PWL({' '.join(f'{time:g} {pwl_value(volts)}' for time, volts in ramp)})"
                         for k, ramp in enumerate(ramps))
     chosen = "v(RAMP0)"
     for k in range(1, len(ramps)):
@@ -136,6 +158,7 @@ def trim_circuit(run, ramps=(RAMP,), strapped=0, code=0, switch=1.0):
                      for bit in (3, 2, 1, 0))
     return f"""{run.includes(ROOT / "benches/rfsource.spice", ROOT / "benches/sar_tester.spice", run.kit_inverter())}
 .param dbm=-60 ton=1 toff=2 ramp=0 strapped={strapped} tswitch={switch:g} {bits}
+.param untrimmed_low={untrimmed[0]:.4f} untrimmed_high={untrimmed[1]:.4f}
 XDUT    RF VOUT WAKE TRIM3 TRIM2 TRIM1 TRIM0 TRST 0 intwake
 XSRC    RF 0 rfsource dbm={{dbm}} ton={{ton}} toff={{toff}}
 XWINV   WAKE 0 0 VOUT VOUT WAKEB sky130_fd_sc_hd__inv_1

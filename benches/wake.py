@@ -14,12 +14,14 @@ THRESHOLD = 1.20
 
 # ---- burst ---------------------------------------------------------------------
 
-def burst_deck(run, code, dbm, stop):
-    return f"""* whole macro, RF burst at {dbm} dBm from zero state, trim code {code}
+def burst_deck(run, code, dbm, stop, preset):
+    start = f".ic v(VOUT)={preset:g}" if preset else ""
+    return f"""* whole macro, RF burst at {dbm} dBm, trim code {code}
 {run.includes(macro.ROOT / "benches/rfsource.spice", run.kit_inverter())}
 .param dbm={dbm} ton={TON} toff=1
 {macro.macro_environment()}
 {macro.straps(code)}
+{start}
 .save v(VOUT) v(WAKE) v(xdut.ready) v(xdut.vref) v(xdut.vb)
 .control
 tran 0.1n {stop} 0 0.05n uic
@@ -34,12 +36,14 @@ def main():
     parser.add_argument("--dbm", type=float, default=-10)
     parser.add_argument("--stop", default="6u")
     parser.add_argument("--flag", help="also print wake_ok under this name")
+    parser.add_argument("--preset", type=float, default=0.0,
+                        help="start with VOUT at this level (V) and every other node discharged")
     args = parser.parse_args()
     stop = float(args.stop.replace("u", "e-6"))
 
     run = macro.Run()
     code, range_error = macro.trim(run)
-    run.simulate("burst", burst_deck(run, code, args.dbm, stop), minutes=15)
+    run.simulate("burst", burst_deck(run, code, args.dbm, stop, args.preset), minutes=15)
     waves = measure.read_wrdata(run.folder / "burst.txt", ["vout", "wake", "ready", "vref", "vb"])
     figures = measure.wake_figures(waves["time"], waves["vout"], waves["wake"], TON, settle_window=0.5e-6)
     if figures["wake_ok"]:
@@ -49,6 +53,7 @@ def main():
         figures["vref_v"] = measure.settled(waves["time"], waves["vref"], end - 0.5e-6, end)
         figures["vb_v"] = measure.settled(waves["time"], waves["vb"], end - 0.5e-6, end)
 
+    print(f"preset_vout_v = {args.preset:g}")
     print(f"code = {code}")
     print(f"range_error = {range_error}")
     for name, value in figures.items():

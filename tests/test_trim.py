@@ -9,9 +9,14 @@ import measure
 import trim
 
 
-def ramp_record(tmp_path, rise, fall, untrimmed, high_at_start=False):
-    time = np.linspace(0, macro.RAMP[-1][0], 30001)
-    vout = np.interp(time, *zip(*macro.RAMP))
+def implied_code(untrimmed):
+    return round(macro.UNTRIMMED_CODE + (1.20 - untrimmed) / macro.LSB)
+
+
+def ramp_record(tmp_path, rise, fall, untrimmed, high_at_start=False, code=None):
+    points = macro.ramp_points(implied_code(untrimmed) if code is None else code)
+    time = np.linspace(0, points[-1][0], 30001)
+    vout = np.interp(time, *zip(*points))
     state, wake = high_at_start, []
     for now, level in zip(time, vout):
         threshold = rise if now < macro.RAMP_SWITCH else untrimmed
@@ -37,6 +42,18 @@ def test_thresholds_in_both_orders(tmp_path):
     high = trim.thresholds(ramp_record(tmp_path, 1.23, 1.10, 1.12))
     assert high[0] - low[0] == pytest.approx(0.06, abs=0.002)
     assert low[2] - high[2] == pytest.approx(0.18, abs=0.002)
+
+
+def test_untrimmed_ramp_follows_the_code():
+    low, high = macro.untrimmed_window(13)
+    assert (low + high) / 2 == pytest.approx(1.12, abs=1e-6)
+    low, high = macro.untrimmed_window(4)
+    assert (low + high) / 2 == pytest.approx(1.264, abs=1e-6)
+
+
+def test_untrimmed_threshold_outside_its_ramp_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        trim.thresholds(ramp_record(tmp_path, 1.20, 1.12, 1.30, code=13))
 
 
 def test_wake_high_before_the_ramp_fails(tmp_path):
