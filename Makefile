@@ -16,7 +16,7 @@ layout: layout/core.tcl
 	@mkdir -p build
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/core.tcl </dev/null >build/layout.log 2>&1 \
 		|| { cat build/layout.log; exit 1; }
-	@test -s build/layout/replica.gds && test -s build/layout/follower.gds \
+	@test -s build/layout/replica.gds && test -s build/layout/follower.gds && test -s build/layout/rect.gds \
 		|| { echo "layout: a cell's GDS was not written"; exit 1; }
 
 # ---- logic ---------------------------------------------------------------------

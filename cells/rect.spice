@@ -3,6 +3,9 @@
 * ------------------------------------------------------------------------------
 .subckt rect RF VB VOUT VSS
 
+* Drawn in layout/core.tcl, whose extraction replaces the estimated wire loads. Magic
+* does not extract the p-well and deep n-well junctions, so they are left out here too.
+
 * ---- stage 1, on the substrate ---------------------------------------------------
 * The shunt gate is held just below threshold from VB through RG and CG. XMS1 is
 * W/L 100 at 2.25 um2, for the 0 dBm peak and for matching against the replica.
@@ -33,26 +36,5 @@ XC3   P3   RF     sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
 * at 0 dBm.
 XRG   VB   G1  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=6.7
 XCG   G1   VSS    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
-
-* ---- well junctions --------------------------------------------------------------
-* Schematic only, since extraction does not return them. The kit's pw2dn and ps2dn
-* models carry a near-zero series resistance that stalls ngspice's transient, so
-* pd2nw_05v5 (same polarity, rs_int=0) stands in at the drawn areas. It overstates the
-* junction capacitance about twofold for the p-wells and threefold for the deep n-well.
-XJPS1 S1   VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=35   perim=24  rs_int=0
-XJPP2 P2   VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=35   perim=24  rs_int=0
-XJPS2 S2   VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=35   perim=24  rs_int=0
-XJPP3 P3   VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=35   perim=24  rs_int=0
-XJDNW VSS  VOUT   sky130_fd_pr__diode_pd2nw_05v5  area=340  perim=74  rs_int=0
-
-* ---- wire loads ------------------------------------------------------------------
-* Coupling capacitors have their M3 bottom plate on RF (1% to substrate).
-CWRF  RF   VSS  15f
-CWP1  P1   VSS  5f
-CWP2  P2   VSS  4f
-CWP3  P3   VSS  4f
-CWS1  S1   VSS  3f
-CWS2  S2   VSS  3f
-CWG1  G1   VSS  3f
 
 .ends rect

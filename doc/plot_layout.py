@@ -10,7 +10,7 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[1]
-CELLS = ["replica", "follower"]
+CELLS = ["replica", "follower", "rect"]
 LAYER_PROPERTIES = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A/libs.tech/klayout/tech/sky130A.lyp"
 
 
@@ -19,7 +19,7 @@ def main():
     if missing:
         sys.exit(f"plot_layout: no GDS for {', '.join(missing)}; run 'make layout' first")
 
-    # both cells side by side in one layout
+    # the cells side by side in one layout, bottoms aligned
     layout = db.Layout()
     top = layout.create_cell("core")
     x = 0
@@ -39,7 +39,7 @@ def main():
         view.load_layer_props(str(LAYER_PROPERTIES))
     view.max_hier()
     view.zoom_fit()
-    view.save_image(str(ROOT / "doc/core_layout.png"), 1000, 260)
+    view.save_image(str(ROOT / "doc/core_layout.png"), 1400, 340)
 
 
 if __name__ == "__main__":

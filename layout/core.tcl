@@ -72,6 +72,46 @@ proc lay_gates {x l nf} {
     return $xs
 }
 
+# An mcon centred on (x, y) on a 0.17 um li line, with a 0.36 um met1 pad over it.
+proc lay_mcon {x y} {
+    lay_paint mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+    lay_paint m1   [expr {$x - 0.18}] [expr {$y - 0.18}] [expr {$x + 0.18}] [expr {$y + 0.18}]
+}
+
+# A via2 on (x, y) and a via3 0.6 um above it, joined by a met3 pad: from a met2 line
+# at y to a met4 line that ends over the upper via.
+proc lay_via24 {x y} {
+    lay_paint m2   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    lay_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    lay_paint m3   [expr {$x - 0.35}] [expr {$y - 0.3}] [expr {$x + 0.35}] [expr {$y + 0.95}]
+    set yv [expr {$y + 0.6}]
+    lay_paint via3 [expr {$x - 0.16}] [expr {$yv - 0.16}] [expr {$x + 0.16}] [expr {$yv + 0.16}]
+    lay_paint m4   [expr {$x - 0.2}] [expr {$yv - 0.2}] [expr {$x + 0.2}] [expr {$yv + 0.2}]
+}
+
+# A via2 on (x, y) from a met2 line into a met3 plate above it.
+proc lay_via2 {x y} {
+    lay_paint m2   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    lay_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+    lay_paint m3   [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+
+# A closed tap ring of DIFF (psd or nsd) with contacts CONT and li, 0.17 um wide about
+# the centre lines x1 x2 y1 y2. As in the generator's guard rings, the contacts stop
+# 0.335 um short of each corner.
+proc lay_ring {diff cont x1 y1 x2 y2} {
+    foreach layer [list $diff li] {
+        lay_paint $layer [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y1 + 0.085}]
+        lay_paint $layer [expr {$x1 - 0.085}] [expr {$y2 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+        lay_paint $layer [expr {$x1 - 0.085}] [expr {$y1 - 0.085}] [expr {$x1 + 0.085}] [expr {$y2 + 0.085}]
+        lay_paint $layer [expr {$x2 - 0.085}] [expr {$y1 - 0.085}] [expr {$x2 + 0.085}] [expr {$y2 + 0.085}]
+    }
+    lay_paint $cont [expr {$x1 + 0.335}] [expr {$y1 - 0.085}] [expr {$x2 - 0.335}] [expr {$y1 + 0.085}]
+    lay_paint $cont [expr {$x1 + 0.335}] [expr {$y2 - 0.085}] [expr {$x2 - 0.335}] [expr {$y2 + 0.085}]
+    lay_paint $cont [expr {$x1 - 0.085}] [expr {$y1 + 0.335}] [expr {$x1 + 0.085}] [expr {$y2 - 0.335}]
+    lay_paint $cont [expr {$x2 - 0.085}] [expr {$y1 + 0.335}] [expr {$x2 + 0.085}] [expr {$y2 - 0.335}]
+}
+
 # Start a new cell and make it the edit cell.
 proc lay_begin {cell} {
     if {[cellname list exists $cell] ne 0} { cellname delete $cell }
@@ -243,6 +283,182 @@ proc draw_follower {} {
     lay_write follower
 }
 
+# ---- rectifier ---------------------------------------------------------------
+# Three-stage Dickson rectifier. Lower row, west to east: the gate filter resistor
+# XRG, stage 1 (XMS1, XMD1) inside a p+ ring on VSS and an n-well ring on VOUT, and the
+# deep n-well on VOUT holding XMS2 XMD2 XMS3 XMD3, each in its own p-well. The six MIM
+# capacitors sit in one row above, bottom plates on VSS (CG CS1 CS2) and RF (C1 C2 C3)
+# merged in met3, each top plate brought down in met4 to its net's met2 bus.
+#
+#   XMS1   nfet_01v8_lvt w=15 l=0.15 nf=6, as eight 2.5 um fingers like the replica
+#          strips s0..s8: VSS VSS P1 VSS P1 VSS P1 VSS VSS
+#          gates  g1..g8: VSS G1 G1 G1 G1 G1 G1 VSS   (dummies g1 g8)
+#   diodes nfet_01v8_lvt w=8 l=0.35 nf=2, as two 4 um fingers, cathode in the middle
+#
+# met2 buses across the lower row: P1 at y = -0.6, S1 1.2, P2 -1.2, S2 0.6, P3 -1.8 and
+# VOUT 0. G1 leaves XMS1 to the west at y = 0, away from the RF plates in the east.
+proc draw_rect {} {
+    lay_begin rect
+
+    # ---- placement
+    set yc 15.53                              ;# capacitor row, bottom plates from 7.5
+    set pitch 18.5
+    set caps {XCG XCS1 XCS2 XC1 XC2 XC3}
+    set cx0 -10.0
+    # 1 um more between the VSS and RF plates, which must keep 1.34 um from each
+    # other's MIM layer
+    set k 0
+    foreach name $caps {
+        set cx($name) [expr {$cx0 + $k * $pitch + ($k > 2 ? 1.0 : 0.0)}]
+        lay_device sky130_fd_pr__cap_mim_m3_1 $name $cx($name) $yc w 15.66 l 15.66
+        incr k
+    }
+    set xr -7.5 ; set yr 4.3
+    lay_device sky130_fd_pr__res_xhigh_po_0p35 XRG $xr $yr w 0.35 l 6.7 m 1 guard 1
+    lay_device sky130_fd_pr__nfet_01v8_lvt XMS1 0 0 w 2.5 l 0.15 nf 8 m 1 guard 1
+    # XMD1 is raised so that its guard ring ends level with XMS1's on the south, where
+    # the rings are kept tight for the replica outside them
+    set xd1 4.5 ; set yd1 0.75
+    lay_device sky130_fd_pr__nfet_01v8_lvt XMD1 $xd1 $yd1 w 4 l 0.35 nf 2 m 1 guard 1
+    set diodes {XMS2 XMD2 XMS3 XMD3}
+    set k 0
+    foreach name $diodes {
+        set xd($name) [expr {17.3 + 5.0 * $k}]
+        lay_device sky130_fd_pr__nfet_01v8_lvt $name $xd($name) 0 w 4 l 0.35 nf 2 m 1 guard 1
+        incr k
+    }
+
+    # ---- capacitor bottom plates: gaps between like plates filled in met3
+    foreach {a b} {XCG XCS1 XCS1 XCS2 XC1 XC2 XC2 XC3} {
+        lay_paint m3 [expr {$cx($a) + 8.7}] [expr {$yc - 8.03}] [expr {$cx($b) - 8.7}] [expr {$yc + 8.03}]
+    }
+
+    # ---- stage 1: rings
+    # p+ ring on VSS, then the n-well ring on VOUT, both closed
+    lay_ring psd psc -3.4 -2.6 6.6 4.1
+    lay_ring nsd nsc -4.8 -3.27 8.0 4.77
+    lay_paint nwell -5.3 -3.69 8.5 -2.85
+    lay_paint nwell -5.3 4.35 8.5 5.19
+    lay_paint nwell -5.3 -3.69 -4.3 5.19
+    lay_paint nwell 7.5 -3.69 8.5 5.19
+    # the devices' own guard rings strapped to the p+ ring in li
+    lay_paint li -0.15 1.95 0.15 4.1
+    lay_paint li [expr {$xd1 - 0.15}] [expr {$yd1 + 2.7}] [expr {$xd1 + 0.15}] 4.1
+
+    # ---- XMS1
+    set w 2.5 ; set l 0.15 ; set nf 8
+    set s [lay_strips 0 $l $nf]
+    set g [lay_gates 0 $l $nf]
+    set hw [expr {$w / 2.0}]
+    set gy [expr {$hw + 0.275}]
+    set p [lay_pitch $l $nf]
+    set gx [expr {(($nf - 1) * $p + $p + 0.29) / 2.0 + 0.28 + 0.06 + 0.085}]
+    # dummies: gates g1 g8 onto strips s1 s7 in met1, and to the guard ring in li
+    lay_paint m1 [expr {[lindex $s 1] - 0.115}] [expr {-$gy - 0.115}] [expr {[lindex $s 1] + 0.115}] $hw
+    lay_paint m1 [expr {[lindex $s 7] - 0.115}] [expr -$hw] [expr {[lindex $s 7] + 0.115}] [expr {$gy + 0.115}]
+    lay_paint li [expr {-$gx - 0.085}] [expr {-$gy - 0.085}] [expr {[lindex $s 1] + 0.085}] [expr {$hw + 0.02}]
+    lay_paint li [expr {[lindex $s 7] - 0.085}] [expr {-$hw - 0.02}] [expr {$gx + 0.085}] [expr {$gy + 0.085}]
+    # VSS: sources s3 s5 to s1 s7
+    foreach k {1 3 5 7} { lay_via1 [lindex $s $k] 0.6 }
+    lay_hbar m2 [expr {[lindex $s 1] - 0.13}] [expr {[lindex $s 7] + 0.13}] 0.6 0.3
+    # P1: drains s2 s4 s6
+    foreach k {2 4 6} { lay_via1 [lindex $s $k] -0.6 }
+    # G1: upper contacts of g2 g4 g6 and lower ones of g3 g5 g7, joined in met2 on the west
+    set xg -2.3
+    foreach j {1 3 5} { lay_via1 [lindex $g $j] $gy }
+    foreach j {2 4 6} { lay_via1 [lindex $g $j] -$gy }
+    lay_hbar m2 [expr {$xg - 0.13}] [expr {[lindex $g 5] + 0.13}] $gy 0.36
+    lay_hbar m2 [expr {$xg - 0.13}] [expr {[lindex $g 6] + 0.13}] -$gy 0.36
+    lay_vbar m2 $xg [expr {-$gy - 0.18}] [expr {$gy + 0.18}] 0.26
+
+    # ---- XMD1: gates onto the middle strip (P1), outer strips on S1
+    set ds [lay_strips $xd1 0.35 2]
+    set dg [lay_gates $xd1 0.35 2]
+    foreach y {-2.275 2.275} {
+        lay_hbar m1 [expr {[lindex $dg 0] - 0.155}] [expr {[lindex $dg 1] + 0.155}] [expr {$yd1 + $y}] 0.23
+    }
+    lay_vbar m1 $xd1 [expr {$yd1 - 2.39}] [expr {$yd1 + 2.39}] 0.23
+    lay_via1 $xd1 -0.6
+    foreach k {0 2} { lay_via1 [lindex $ds $k] 1.2 }
+
+    # ---- deep n-well: outer n-well with its VOUT ring, one p-well hole per diode
+    set dx1 14.0 ; set dx2 35.6 ; set dy 4.9
+    lay_paint dnwell $dx1 -$dy $dx2 $dy
+    lay_paint nwell [expr {$dx1 - 0.4}] [expr {-$dy - 0.4}] [expr {$dx2 + 0.4}] [expr {$dy + 0.4}]
+    foreach name $diodes {
+        box values [expr {$xd($name) - 1.8}]um -3.4um [expr {$xd($name) + 1.8}]um 3.4um
+        erase nwell
+    }
+    lay_ring nsd nsc [expr {$dx1 + 0.5}] [expr {-$dy + 0.5}] [expr {$dx2 - 0.5}] [expr {$dy - 0.5}]
+
+    # each diode: gate, outer strips and p-well tap on the anode, cathode in the middle
+    foreach name $diodes {
+        set x $xd($name)
+        set ds [lay_strips $x 0.35 2]
+        set dg [lay_gates $x 0.35 2]
+        lay_paint li [expr {$x - 1.295}] -1.8 [expr {[lindex $ds 0] + 0.085}] 1.8
+        lay_paint li [expr {[lindex $ds 2] - 0.085}] -1.8 [expr {$x + 1.295}] 1.8
+        lay_hbar m1 [expr {[lindex $ds 0] - 0.115}] [expr {[lindex $dg 1] + 0.155}] -2.275 0.23
+        lay_hbar m1 [expr {[lindex $dg 0] - 0.155}] [expr {[lindex $ds 2] + 0.115}] 2.275 0.23
+        lay_vbar m1 [lindex $ds 0] -2.39 0 0.23
+        lay_vbar m1 [lindex $ds 2] 0 2.39 0.23
+        set anode($name) [lindex $ds 0]
+    }
+    foreach {name ya yk} {XMS2 1.2 -1.2  XMD2 -1.2 0.6  XMS3 0.6 -1.8  XMD3 -1.8 0} {
+        lay_via1 $anode($name) $ya
+        lay_via1 $xd($name) $yk
+    }
+
+    # ---- met2 buses and the top plates brought down in met4
+    # net, y, first and last via, x of the met4 line from the top plate
+    set ytop [expr {$yc - 7.635 + 0.4}]
+    foreach {net y x1 x2 xl} [list \
+            P1 -0.6 [lindex $s 2]           $xd1           40.0 \
+            S1  1.2 [expr {$xd1 - 0.64}]    $anode(XMS2)   10.0 \
+            P2 -1.2 $xd(XMS2)               $anode(XMD2)   58.0 \
+            S2  0.6 $xd(XMD2)               $anode(XMS3)   24.5 \
+            P3 -1.8 $xd(XMS3)               $anode(XMD3)   78.0] {
+        lay_hbar m2 [expr {$x1 - 0.13}] [expr {max($x2 + 0.13, $xl + 0.2)}] $y 0.3
+        lay_via24 $xl $y
+        lay_vbar m4 $xl [expr {$y + 0.4}] $ytop 0.8
+    }
+
+    # VOUT: cathode of XMD3 to the deep n-well's ring and to the stage-1 n-well ring
+    lay_hbar m2 7.87 [expr {$xd(XMD3) + 0.13}] 0 0.3
+    foreach x [list 8.0 [expr {$dx1 + 0.5}]] {
+        lay_mcon $x 0
+        lay_via1 $x 0
+    }
+
+    # ---- G1: XMS1 to XRG and the top plate of XCG
+    set xcg -12.0
+    lay_hbar m2 [expr {$xcg - 0.2}] $xg 0 0.3
+    lay_via1 $xr 0
+    lay_via24 $xcg 0
+    lay_vbar m4 $xcg 0.4 $ytop 0.8
+
+    # ---- VSS: the p+ ring and XRG's guard ring to the bottom plate of XCG, beside its
+    # MIM layer
+    set xv -2.5
+    set yg [expr {$yr + 5.995}]
+    lay_mcon $xv 4.1
+    lay_via1 $xv 4.1
+    lay_mcon $xr $yg
+    lay_via1 $xr $yg
+    lay_vbar m2 $xv 3.9 [expr {$yg + 0.15}] 0.3
+    lay_hbar m2 $xr $xv $yg 0.3
+    lay_via2 $xv $yg
+
+    # ---- ports
+    set yb [expr {$yr + 4.3}]
+    lay_port VB   m1 [expr {$xr - 0.1}] [expr {$yb - 0.3}] [expr {$xr + 0.1}] [expr {$yb + 0.3}]
+    lay_port RF   m3 [expr {$cx(XC1) + 7.4}] [expr {$yc - 1.0}] [expr {$cx(XC1) + 8.0}] [expr {$yc + 1.0}]
+    lay_port VSS  m3 [expr {$cx(XCS1) + 7.4}] [expr {$yc - 1.0}] [expr {$cx(XCS1) + 8.0}] [expr {$yc + 1.0}]
+    lay_port VOUT m2 10.5 -0.1 12.5 0.1
+    lay_write rect
+}
+
 draw_replica
 draw_follower
+draw_rect
 quit -noprompt
