@@ -11,6 +11,10 @@ import measure
 TON = 100e-9
 THRESHOLD = 1.20
 
+# The start-up clamp holds VOUT from about 0.8 us after READY until its release
+# has gone far enough, so its level is read over the microsecond after that.
+HOLD_AFTER_READY = (0.8e-6, 1.8e-6)
+
 
 # ---- burst ---------------------------------------------------------------------
 
@@ -49,6 +53,9 @@ def main():
     if figures["wake_ok"]:
         figures.update(measure.wake_budget(waves["time"], waves["vout"], waves["ready"], waves["wake"], TON,
                                            level=THRESHOLD))
+        ready = TON + figures["t_ready_us"] * 1e-6
+        figures["startup_hold_v"] = measure.settled(waves["time"], waves["vout"], ready + HOLD_AFTER_READY[0],
+                                                    ready + HOLD_AFTER_READY[1])
         end = waves["time"][-1]
         figures["vref_v"] = measure.settled(waves["time"], waves["vref"], end - 0.5e-6, end)
         figures["vb_v"] = measure.settled(waves["time"], waves["vb"], end - 0.5e-6, end)

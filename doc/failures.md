@@ -14,6 +14,9 @@ ones say so and stand in signoff/pending too.
 | The gate RC time constant with the follower's output resistance was 0.45 us at ss_cold against 0.3 us. | The follower's output resistance at 145 nA of tail current. | Two tail devices in place of one. The time constant is 0.27 us at ss_cold (`signoff sim signoff/intwake.toml stab --corner ss_cold`, fol_tau_us, commit e11d9a7), and own current rises from 0.75 to 0.88 uA there. |
 | Stage 3's p-well, which sits on its anode P3, is forward-biased into the deep n-well by up to 0.72 V at 0 dBm and 0.65 V at -10 dBm at tt (`signoff sim signoff/intwake.toml limit --corner tt`, commit e11d9a7). | P3 rises above VOUT by a diode drop while XMD3 conducts, and the body-to-anode tie puts that on the p-well junction, which can inject through the vertical pnp into the substrate. | Open. The limit bench prints the figure at every corner. |
 | The stage-1 pump node settles at -0.38 V at 0 dBm with READY high at tt, against -0.3 V (same run). | The 0 dBm swing on the pump node against a shunt device biased just below threshold. | Open, with pump_node_min. |
+| DRC capm.11 between the rectifier's VSS and RF capacitor groups. | CS2's VSS bottom plate was 1.18 um from C1's MIM layer, and capm.11 needs 1.34 um to unrelated met3. | 1 um more between the two groups. |
+| met1.2 and met1.6 at the rectifier's series devices. | At L 0.35 um the generator contacts each gate at both ends. The unused end pads were below the 0.083 um2 minimum met1 area, and a strap came 0.05 um from one of them. | Each end's strap covers both gate pads. |
+| Without its estimated wire loads the rectifier schematic delivered 4.63 uA into 1.20 V at -10 dBm at tt, against 13.10 uA with them (`signoff sim signoff/rect.toml rect_cell --schematic`, tt). | The board L-match is high-Q and was tuned with those loads on the RF node, so the output moves by several percent per 10 fF there. | The whole-macro benches run the extracted rectifier, which gives 11.95 uA (`signoff run signoff/rect.toml`, tt). The match is not retuned. |
 | The follower loop cannot be broken by an L/C break inside the cell. | The inverting input is tied to the output inside the subcircuit. | The stability bench takes the loop gain from the closed-loop response as H/(1-H), which agreed with a true break within 0.5 degrees in a scratch copy. |
 
 ## 2. Trim logic
