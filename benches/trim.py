@@ -14,7 +14,7 @@ def ramp_deck(run, code):
 .save v(VOUT) v(WAKE)
 .control
 option temp={run.temp:g}
-tran 50n {macro.RAMP[-1][0]:g} uic
+tran 20n {macro.RAMP[-1][0]:g} uic
 wrdata ramp.txt v(VOUT) v(WAKE)
 .endc
 .end
