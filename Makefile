@@ -52,5 +52,23 @@ crossings: all
 	signoff sim signoff/crossings/intwake.toml trim --corner $(TRIM_CROSSINGS) --at temp=27 --samples 0 \
 		--out build/signoff/crossings-trim
 
+# ---- trim span ------------------------------------------------------------------
+# The 27 C trim at the process and passives crossings, then 20 mismatch samples at
+# the crossing whose untrimmed threshold lies farthest from 1.20 V. Every code
+# must keep one code to spare at each end of the range.
+SPAN_CROSSINGS ?= sf,fs,ss_passives_low,ff_passives_high
+SPAN_OUT ?= build/signoff/trim-span
+SPAN_JOBS ?=
+.PHONY: trim-span
+
+trim-span: all
+	signoff sim signoff/crossings/intwake.toml trim --corner $(SPAN_CROSSINGS) --at temp=27 --samples 0 \
+		$(if $(SPAN_JOBS),-j $(SPAN_JOBS)) --out $(SPAN_OUT)
+	worst=$$($(PYTHON) benches/trim_span.py --farthest $(SPAN_OUT)/spec/values.csv); \
+	signoff sim signoff/crossings/intwake.toml trim --corner $$worst --at temp=27 --samples 20 \
+		$(if $(SPAN_JOBS),-j $(SPAN_JOBS)) --out $(SPAN_OUT)-mismatch
+	$(PYTHON) benches/trim_span.py --crossings $(SPAN_OUT)/spec/trim/*/command.log \
+		--samples $(SPAN_OUT)-mismatch/spec/trim/*_sample_*/command.log
+
 clean:
 	rm -rf build

@@ -35,9 +35,11 @@ XRB3 NB2  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=144.70
 * ---- hysteresis ----------------------------------------------------------------
 * HYS high shorts XRH (5.5% of the string), which lowers the threshold by about
 * 70 mV at VOUT. The switch carries the string current, so it is sized wide.
+* It is a regular pfet, because an lvt switch here leaked enough across XRH at
+* ff and 70 C to lift TAP by 7 mV and pull the threshold 13 mV low.
 XMHP HB   HYS  VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMHN HB   HYS  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHS NH   HB   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHS NH   HB   VOUT VOUT sky130_fd_pr__pfet_01v8     w=2    l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- trim complements ------------------------------------------------------------
 XMI0P S0B TRIM0 VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
