@@ -14,18 +14,23 @@ WINDOW_FLOOR = 1.16
 # then a second rise that stalls at 1.12 V
 STALL = [(0, 0), (0.8e-6, 1.10), (1.0e-6, 1.10), (3.0e-6, 0.40), (3.8e-6, 1.12), (10e-6, 1.12)]
 
+# VOUT forced from zero state to 1.00 V in 2 us and held there, below the window,
+# while the reference is still settling
+START_STALL = [(0, 0), (2.0e-6, 1.0), (5.0e-6, 1.0)]
+
 # three -10 dBm bursts, the gaps leaving VOUT near 0.9 V and then near 0.3 V
 BURSTS = {"ton": 0.1e-6, "toff": 2.6e-6, "ton2": 3.2e-6, "toff2": 5.0e-6, "ton3": 7.0e-6, "toff3": 8.8e-6}
 
 
-def forced_deck(run, code):
-    return f"""* VOUT forced through an ending burst and a stall, code {code}
-{macro.trim_circuit(run, ramps=(STALL,), strapped=1, code=code)}
+def forced_deck(run, code, ramp, name):
+    stop = (STALL, START_STALL)[ramp][-1][0]
+    return f"""* VOUT forced through {name}, code {code}
+{macro.trim_circuit(run, ramps=(STALL, START_STALL), strapped=1, code=code, ramp=ramp)}
 .save v(VOUT) v(WAKE)
 .control
 option temp={run.temp:g}
-tran 10n {STALL[-1][0]:g} uic
-wrdata stall.txt v(VOUT) v(WAKE)
+tran 10n {stop:g} uic
+wrdata {name}.txt v(VOUT) v(WAKE)
 .endc
 .end
 """
@@ -57,11 +62,13 @@ def false_wakes(path):
 
 def main():
     run = macro.Run()
-    code, _ = macro.trim(run, ramps=(STALL,))
-    run.simulate("stall", forced_deck(run, code))
-    count, _ = false_wakes(run.folder / "stall.txt")
+    code, _ = macro.trim(run, ramps=(STALL, START_STALL))
     print(f"code = {code}")
-    print(f"false_wakes = {count}")
+    for ramp, name in enumerate(("stall", "start_stall")):
+        run.simulate(name, forced_deck(run, code, ramp, name))
+        count, _ = false_wakes(run.folder / f"{name}.txt")
+        print(f"{name}_false_wakes = {count}")
+        print(f"false_wakes = {count}")
 
     run.simulate("bursts", bursts_deck(run, code), minutes=15)
     count, _ = false_wakes(run.folder / "bursts.txt")

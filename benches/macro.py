@@ -137,7 +137,7 @@ def pwl_value(volts):
     return f"{{{volts}}}" if isinstance(volts, str) else f"{volts:g}"
 
 
-def trim_circuit(run, ramps=(RAMP,), strapped=0, code=0, switch=1.0, untrimmed=(1.12, 1.28)):
+def trim_circuit(run, ramps=(RAMP,), strapped=0, code=0, switch=1.0, untrimmed=(1.12, 1.28), ramp=0):
     """The macro with VOUT forced through 1 kohm and the trim logic as tester.
 
     With strapped = 0 the pins go to the tester and VOUT is held at 1.20 V.
@@ -157,7 +157,7 @@ def trim_circuit(run, ramps=(RAMP,), strapped=0, code=0, switch=1.0, untrimmed=(
     pins = "\n".join(f"BPIN{bit}   PIN{bit} 0 V = strapped > 0.5 ? (time < tswitch ? b{bit} : u{bit})*v(VOUT) : v(TEST{bit})"
                      for bit in (3, 2, 1, 0))
     return f"""{run.includes(ROOT / "benches/rfsource.spice", ROOT / "benches/sar_tester.spice", run.kit_inverter())}
-.param dbm=-60 ton=1 toff=2 ramp=0 strapped={strapped} tswitch={switch:g} {bits}
+.param dbm=-60 ton=1 toff=2 ramp={ramp} strapped={strapped} tswitch={switch:g} {bits}
 .param untrimmed_low={untrimmed[0]:.4f} untrimmed_high={untrimmed[1]:.4f}
 XDUT    RF VOUT WAKE TRIM3 TRIM2 TRIM1 TRIM0 TRST 0 intwake
 XSRC    RF 0 rfsource dbm={{dbm}} ton={{ton}} toff={{toff}}
