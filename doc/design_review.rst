@@ -8,7 +8,7 @@ intwake design review
 The plan was read against the specification before design work, and the faults below were shown
 on worked cases. A second reading of the plan added the cases R2-1 and R2-2. The first cut was
 then measured at its corners and at the crossings of the ranges, and a third reading of the
-plan for the drawn core added the cases 11 to 17. Each row gives the
+plan for the drawn core added the cases 11 to 17. Runs on the drawn core added 18 and 19. Each row gives the
 failing case, its severity, the fix in the design and the bench or run that covers it. Figures
 and their runs are in the datasheet (README, section 3).
 
@@ -107,12 +107,12 @@ The findings are listed in order of severity.
        passives code 4, and 3 sigma of mismatch adds about four codes, so such parts end the
        search at code 0 or 15.
      - blocks vth_trimmed_mismatch in production
-     - Find the skew sensitivity and cut it, then size the span with a code to spare at each
-       end. A leak through the lvt hysteresis switch is ruled out: a regular pfet there left sf
-       at code 13 and moved fs to code 3. VREF itself moves by 5.5% between sf and fs, which
-       accounts for the whole skew, and the comparator offset by 1.5 mV.
-     - make crossings (trim at sf, fs and both passive crossings). Open as trim-span in
-       signoff/pending.
+     - VREF carried the lvt nfet threshold in full. It is now a sub-bandgap sum of a pnp's VEB
+       and the PTAT current, with a K = 16 core, which cut the corner moves of VREF from about
+       37 mV to 12 mV and its mismatch sigma from 12.4 to 7.3 mV. The crossings trim to codes
+       9, 7, 7 and 9, and 3 sigma adds about 2.4 codes.
+     - make trim-span (the four crossings at 27 C and 20 samples at the farthest), recorded in
+       the datasheet.
    * - 12
      - WAKE waits for READY after VOUT passes 1.20 V, so a model without a READY state misses the
        start-up time by more than 15%.
@@ -125,14 +125,15 @@ The findings are listed in order of severity.
      - costs margin, not visible in simulation
      - Closed rings, the replica just outside them with the same orientation, finger width and
        dummies.
-     - signoff/replica.toml (DRC, LVS, replica_voltage) and the planted replica-length fault.
-       The rectifier and its rings are not drawn yet (core-layout in signoff/pending).
+     - signoff/replica.toml and signoff/rect.toml (DRC, LVS, replica_voltage, rect_current) and
+       the planted replica-length fault. The replica and the rectifier are separate cells, and
+       the top-level placement of the replica outside the rings is not drawn.
    * - 14
      - The CI time table left out the trim ramps, the model corners and the extracted core.
      - minor
      - Table rebuilt with every item, about 128 CPU-minutes.
-     - CI wall time in the datasheet. The trim ramps are not shortened yet (cpu-budget in
-       signoff/pending).
+     - The CPU table in the datasheet, from the CI run. The trim ramps cover only the trimmed
+       window and the implied untrimmed threshold, and sens starts from a preset state.
    * - 15
      - comp_benefit at 1.09 against 1.3, with the rectifier power-limited at -15 dBm.
      - blocks comp_benefit for this architecture
@@ -145,11 +146,23 @@ The findings are listed in order of severity.
      - costs margin, injection hazard
      - Closed p+ and n-well rings around stage 1 in the drawn core. The limit bench prints the
        settled minimum and the p-well forward bias.
-     - limit (pump_min_v, pump_min_settled_v, pwell_fwd_0dbm_v, pwell_fwd_m10dbm_v). The rings
-       wait for the drawn core.
+     - limit (pump_min_v, pump_min_settled_v, pwell_fwd_0dbm_v, pwell_fwd_m10dbm_v) and the
+       drawn rectifier (closed rings in signoff/rect.toml). No bench can confirm the rings.
    * - 17
      - The benefit, start-up and stability benches loaded ICMP and ILIM with 1 Mohm instead of
        the next stage's input.
      - minor
      - Each is loaded by a copy of its bias diode in wakecmp and limiter.
      - benefit, startup, stab
+   * - 18
+     - With VOUT ramped from zero to 1.00 V and held, READY rises while VREF is still settling,
+       and WAKE pulses for 0.2 to 0.5 us below the window at ff_hot.
+     - blocks wake_clean in use at the fast hot corner
+     - Open. READY must wait for VREF itself, not only for the reference current.
+     - bursts (start_stall_false_wakes, false_wake_bursts)
+   * - 19
+     - A 0.1 ns step ceiling moved the wake time at tt by 7% (1.526 against 1.426 us), so the
+       RF benches cannot be made cheaper that way.
+     - minor
+     - The RF benches keep 0.05 ns, which is within 1% of 0.025 ns (1.412 us).
+     - wake at tt with the three ceilings, recorded in the datasheet
