@@ -54,73 +54,84 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 ## 3. Results
 
 Every figure below comes from one run of `.ci/run` (which calls `signoff run` on each
-configuration in signoff/) on a fresh clone of commit 70e1d34, with the three corners tt,
-ss_cold and ff_hot. The replica and the follower are drawn, and the whole-macro benches run
-their extracted netlists (section 6). Every other block is a schematic with junction areas and
-estimated wire loads. The rectifier is not drawn yet, so the rows that the specification states
-on the extracted core are judged with the rectifier as schematic. The table lists the worst value
-over the corners and the corner where it lies.
+configuration in signoff/) on a fresh clone of commit c135ff2, with the three corners tt,
+ss_cold and ff_hot. The core (rectifier, replica and follower) is drawn, and every whole-macro
+bench runs its extracted netlist with capacitance (section 6). The reference, limiter, divider,
+comparator and storage capacitor are schematics with junction areas and estimated wire loads.
+Rows marked "extracted core" are judged on that mix, the others on the schematics of their own
+benches. The table lists the worst value over the corners and the corner where it lies.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | met |
-| t_wake, RF on at -10 dBm to WAKE (us) | at most 2 | 1.642 | ss_cold (tt 1.426, ff_hot 1.257) | met |
-| wake_clean, early WAKE pulses | 0 | 0 | every corner | met |
-| vout_m10dbm, output at -10 dBm into 2 uA (V) | at least 1.35 | 1.436 | ff_hot (tt 1.556, ss_cold 1.651) | met |
-| comp_benefit, compensated over grounded current | at least 1.3 | 1.092 | tt | out of reach |
-| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.194 to 1.204 | corners, 0 to 70 C | met |
-| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.185 to 1.220 | tt, 0 to 70 C | met |
-| vth_untrimmed, code 8 (V, reported) | none | 1.165 to 1.233 | corners, 0 to 70 C | measured |
-| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.146 to 1.249 | tt, 0 to 70 C | measured |
-| hysteresis (mV) | at least 50 | 65.0 | ff_hot 70 C | met |
-| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.762 | ss_cold | met |
-| own_current at 1.20 V (uA) | at most 1.8 | 1.229 | tt | met |
+| t_wake, RF on at -10 dBm to WAKE (us, extracted core) | at most 2 | 1.884 | ss_cold (tt 1.249, ff_hot 0.870) | met |
+| wake_clean, early WAKE pulses (extracted core) | 0 | 0 | every corner | met |
+| vout_m10dbm, output at -10 dBm into 2 uA (V, extracted core) | at least 1.35 | 1.417 | ff_hot (tt 1.541, ss_cold 1.645) | met |
+| comp_benefit, compensated over grounded current | at least 1.3 | 1.128 | tt | out of reach |
+| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.183 to 1.199 | corners, 0 to 70 C | met |
+| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.178 to 1.205 | tt, 0 to 70 C | met |
+| vth_untrimmed, code 8 (V, reported) | none | 1.187 to 1.206 | corners, 0 to 70 C | measured |
+| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.143 to 1.231 | tt, 0 to 70 C | measured |
+| hysteresis (mV) | at least 50 | 80.4 | ff_hot 0 C | met |
+| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.755 | ss_cold | met |
+| own_current at 1.20 V (uA) | at most 1.8 | 1.534 | tt | met |
 | model_startup (%) | at most 15 | none | tt | not built |
-| follower_pm (deg) | at least 60 | 91.3 | ss_cold | met |
-| ref_startup (us) | at most 1.0 | 0.951 | ss_cold | met |
-| follower_startup (us) | at most 2.0 | 1.381 | ss_cold | met |
-| limiter_pm (deg) | at least 45 | 57.2 | ss_cold | met |
+| follower_pm (deg) | at least 60 | 91.6 | ss_cold | met |
+| ref_startup (us) | at most 1.0 | 0.615 | ss_cold | met |
+| follower_startup (us) | at most 2.0 | 1.285 | ss_cold | met |
+| limiter_pm (deg) | at least 45 | 55.9 | ss_cold | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0 | logic | met |
 | flow_violations, slack_slow, slack_fast (ns) | 0, at least 0 | 0, 4.535, 0.257 | flow | met |
-| wake_m18dbm (stretch) | 1 | 0 | tt | missed |
-| pce, into 100 kohm at -10 dBm (%, stretch) | at least 20 | 13.1 | tt | missed |
+| wake_m18dbm (stretch, from a preset VOUT of 1.10 V) | 1 | 0 | tt | missed |
+| pce, into 100 kohm at -10 dBm (%, stretch) | at least 20 | 12.8 | tt | missed |
 
 The project's own rows, from the design review, are listed next.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold, ff_hot | met |
+| false_wake_bursts, WAKE edges below the trimmed window | 0 | 2 | ss_cold (1 at ff_hot) | missed |
 | pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | missed |
-| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.846 | ss_cold | met |
-| limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.759 | ss_cold | met |
-| limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.530 | ff_hot | met |
-| limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.797 | ss_cold | met |
-| startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.611 | ff_hot | met |
+| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.922 | ss_cold | met |
+| limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.753 | ss_cold | met |
+| limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.526 | ff_hot | met |
+| limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.743 | ss_cold | met |
+| limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.842 | tt | met |
+| startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.609 | ff_hot | met |
 | startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | met |
+| rect_current, extracted rectifier into 1.20 V at -10 dBm (uA) | at least 10 | 11.56 | ss_cold | met |
 | replica_voltage, extracted replica at 50 nA (V) | 0.2 to 0.5 | 0.231 | ff_hot | met |
 | follower_offset, extracted follower (mV) | -10 to 10 | 1.79 | ss_cold | met |
 
 The planted faults (the limiter sense-divider swap, the logic range-flag slip and the replica
-drawn at L 0.18 um) were all caught. The run ended SIGNOFF PASS for replica and follower and
-SIGNOFF OPEN for intwake, and its wall time was 1,364 s on 8 cores. The trim ramps and the sens
-bench are not yet shortened, so the CPU time stays near the first cut's 140 CPU-minutes
-(cpu-budget in signoff/pending).
+drawn at L 0.18 um) were all caught. The run ended SIGNOFF PASS for rect, replica and follower
+and SIGNOFF OPEN for intwake, and its wall time was 1,536 s on 8 cores.
+
+false_wake_bursts fails in two cases that share one cause, READY rising before VREF has settled
+(doc/failures.md, section 3). A zero-state ramp to 1.00 V that stalls gives one WAKE pulse at
+ff_hot, with either reference. After a decay from 1.10 to 0.40 V, the stall at 1.12 V gives two
+pulses at ss_cold since the sub-bandgap reference, whose VREF holds up during the decay, so the
+ready timer keeps charging and the peak-hold reset does not fire. The limit bench stops at
+4.5 us, while VOUT is still rising on the start-up clamp's release, so the handover at the full
+0 dBm current is judged by limiter_handover in limdc, which forces 200 uA.
 
 ### 3.1 Wake-time budget
 
 The wake bench records VOUT, READY, WAKE, VREF and VB, and splits the wake time as listed below
-(`signoff sim signoff/intwake.toml wake --corner CORNER`, commit e11d9a7, schematic). Times run
-from the envelope's 50% point, and READY and WAKE are read as logic levels of VOUT.
+(same CI run, extracted core). Times run from the envelope's 50% point, and READY and WAKE are
+read as logic levels of VOUT. The start-up clamp's holding level is VOUT averaged from 0.8 to
+1.8 us after READY.
 
-| Corner | Code | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VOUT at READY (V) | VOUT at 6 us (V) | VREF (V) | VB (V) |
-|---|---|---|---|---|---|---|---|---|
-| tt      | 8  | 0.691 | 0.848 | 1.419 | 1.375 | 1.556 | 0.704 | 0.357 |
-| ss_cold | 6  | 0.790 | 1.228 | 1.634 | 1.592 | 1.651 | 0.723 | 0.432 |
-| ff_hot  | 10 | 0.626 | 0.605 | 1.252 | 1.163 | 1.436 | 0.691 | 0.255 |
+| Corner | Code | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VOUT at READY (V) | Start-up clamp hold (V) | VOUT at 6 us (V) | VREF (V) | VB (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt      | 8 | 0.665 | 1.249 | 1.249 | 1.492 | 1.519 | 1.541 | 0.704 | 0.356 |
+| ss_cold | 8 | 0.751 | 1.884 | 1.884 | 1.622 | 1.641 | 1.645 | 0.702 | 0.436 |
+| ff_hot  | 7 | 0.589 | 0.854 | 0.870 | 1.322 | 1.353 | 1.417 | 0.704 | 0.250 |
 
-WAKE follows READY by 0.4 to 0.65 us, so neither the threshold crossing nor READY alone sets the
-wake time. At ff_hot VOUT is still rising at 6 us, because the start-up clamp is released slowly
-after READY, so vout_m10dbm there is read on a rising output.
+READY sets the wake time, and WAKE follows it within 16 ns. With the sub-bandgap reference READY
+comes 0.25 to 0.65 us later than with the first one (0.848 us at tt and 1.228 us at ss_cold at
+commit e11d9a7), so t_wake at ss_cold keeps only 0.12 us of margin. At ff_hot VOUT is held near
+1.35 V by the start-up clamp until its release after READY, so vout_m10dbm there is read on a
+rising output.
 
 ### 3.2 Gate RC and reference start-up
 
@@ -134,8 +145,10 @@ commit e11d9a7).
 The p-well and deep n-well diodes of the rectifier move the wake bench by little. With them,
 t_wake was 1.411 us and VOUT 1.559 V at tt, and without them 1.406 us and 1.552 V
 (`signoff sim signoff/intwake.toml wake --corner tt` on commit db47868, once as committed and
-once with the rectifier's XJ diodes removed). The schematic keeps them until the rectifier is
-drawn.
+once with the rectifier's XJ diodes removed). The drawn rectifier no longer carries them, since
+Magic does not extract them. The limit bench's p-well forward bias (up to 0.762 V at 0 dBm and
+0.686 V at -10 dBm, at ss_cold in the CI run) is therefore read from node voltages with no
+junction to clamp it. The settled stage-1 minimum at 0 dBm is -0.359 to -0.418 V.
 
 ### 3.3 Crossings
 
@@ -159,37 +172,66 @@ ff_passives_high (ff, 27 C, resistors and capacitors high). The figures are list
 | own current (uA) | 0.877 | 2.024 | 1.173 | 1.411 |
 | compensation ratio at -15 dBm | 1.122 | 1.050 | 1.116 | 1.066 |
 
-The trim bench was run at 27 C at the crossings that move the untrimmed threshold most, with
-the same command (mismatch samples left out). Every search ended inside the range, and the
-results are listed below.
+The block table above was run on the first reference. With the sub-bandgap reference of commit
+360de32 the limiter's handover at ss_passives_low peaks at 1.826 V, against 1.977 V before
+(`signoff sim signoff/crossings/intwake.toml limdc --corner ss_passives_low`), and
+limiter_handover is now a row at every sign-off corner. The own current exceeds 1.8 uA only at
+ff_hot_low, a case outside the typical corner where the specification states it.
 
-| Corner | Code | Untrimmed threshold (V) | Trimmed rising threshold (V) | Hysteresis (mV) |
+The first reference carried the lvt nfet threshold in VREF, which put the untrimmed threshold at
+1.131 V at sf and 1.262 V at fs (codes 13 and 4) and left no room for mismatch. The wake
+reference is now a sub-bandgap sum of a pnp's VEB and the PTAT current, which cut VREF's corner
+moves from about 37 mV to 12 mV. `make trim-span` (commit c135ff2, schematic, 27 C) gave the
+codes below, with 20 mismatch samples at ss_passives_low, the crossing farthest from 1.20 V.
+
+| Corner | Code | Untrimmed threshold (V) | Trimmed rising threshold (V) | Hysteresis (mV) | Codes to spare at 3 sigma (low, high) |
+|---|---|---|---|---|---|
+| sf               | 9 | 1.1823 | 1.1976 | 86.9 | 5.6, 2.6 |
+| fs               | 7 | 1.2147 | 1.1985 | 83.7 | 3.6, 4.6 |
+| ss_passives_low  | 7 | 1.2200 | 1.2035 | 86.5 | 3.6, 4.6 |
+| ff_passives_high | 9 | 1.1814 | 1.1971 | 84.4 | 5.6, 2.6 |
+
+Over the 20 samples the untrimmed threshold has a mean of 1.2146 V and a sigma of 12.8 mV
+(2.39 codes at 3 sigma), the codes run from 6 to 8, and no search ended with range_error. The
+trimmed rising threshold is 1.185 to 1.214 V at mean +- 3 sigma. Every crossing thus keeps at
+least 2.6 codes to spare at each end. The kit gives the pnp no process corner of its own, so this
+skew leaves out the spread of VEB, a few mV.
+
+### 3.4 CPU time
+
+Each bench's time below is the span from the first to the last file that its runs wrote in the
+CI run of commit c135ff2, summed over its runs. That run shared the 8 cores with two runs of
+`make trim-span`, so these times overstate the CPU time. The second column sums the CPU (user)
+time of the same benches run alone with `signoff sim signoff/intwake.toml BENCH`, each one at
+the commit named beside it.
+
+| Bench | Runs | In CI (min) | Alone (min) | Run alone |
 |---|---|---|---|---|
-| sf               | 13 | 1.131 | 1.204 | 86.9 |
-| fs               | 4  | 1.262 | 1.196 | 72.2 |
-| ss_passives_low  | 4  | 1.264 | 1.198 | 83.6 |
-| ff_passives_high | 12 | 1.138 | 1.197 | 82.1 |
-| ff_hot_low       | 10 | 1.170 | 1.200 | 77.9 |
+| trim, 27 C trim and ramps over the trimmed window | 69 | 61.1 | about 52 (about 45 s a run) | tt, 27 C: 41 s at commit 1e3b924, whose ramps had a 50 ns step, estimated here for the 20 ns step kept since |
+| limit, 4.5 us, two circuits | 3 | 42.0 | about 31 (10.5 at ss_cold) | ss_cold, commit 46734c0 |
+| wake, 6 us after trim, extracted core | 3 | 23.3 | 18.3 | all three, commit 46734c0 |
+| bursts | 2 | 20.4 | about 18 | not run alone |
+| pce | 1 | 6.1 | about 5 | not run alone |
+| sens, from a preset state | 1 | 5.2 | 4.7 | tt, commit 1e3b924 |
+| benefit, iq, limdc, stab, startup | 11 | 1.6 | about 1.5 | not run alone |
+| logic, flow, drawn cells and their rows, faults | | about 4 | about 4 | not run alone |
+| total | | about 164 | about 135 | |
 
-sf and fs lie three and four codes from the ends of the range, while 3 sigma of mismatch spans
-about four codes, so the span does not yet hold process skew and mismatch together (trim-span in
-signoff/pending).
+The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526, 1.426 and
+1.412 us with ceilings of 0.1, 0.05 and 0.025 ns (`signoff sim signoff/intwake.toml wake --corner
+tt`, commit e17fb80 with the ceiling changed), so 0.1 ns is 7% off and cannot buy the time back.
+With the model of the next stage still to come, CI is near the 130 CPU-minutes of the plan only
+when measured alone, and a 2-core machine has not been tried (cpu-budget in signoff/pending).
 
-The handover from the start-up clamp to the regulating clamp passes 1.95 V at ss_passives_low,
-and that case is open in signoff/pending. The own current exceeds 1.8 uA only at ff_hot_low, a
-case outside the typical corner where the specification states it.
-
-### 3.4 Open items
+### 3.5 Open items
 
 The open items are listed in signoff/pending. comp_benefit is recorded as out of reach with
 three attempt records (doc/attempts), because a power-limited rectifier with one compensated
 device of six cannot gain 30% in current. The benefit bench prints the absorbed and delivered
-powers of both rectifiers on every run, for example 18.3 and 5.13 uW against 17.3 and 4.58 uW at
-ss_cold (commit e11d9a7). The stage-1 pump node reaches -0.71 V at 0 dBm because VB is still
-0 V during start-up, and settles at -0.38 V at tt with READY high. Stage 3's p-well is
-forward-biased into the deep n-well by up to 0.72 V at 0 dBm and 0.65 V at -10 dBm at tt. The
-trim span against process skew and mismatch, the drawn rectifier, the Python model and its
-planted fault are not done yet.
+powers of both rectifiers on every run, 14.8 and 4.34 uW compensated against 13.8 and 3.85 uW
+grounded at tt in the CI run (1.128). The stage-1 pump node reaches -0.71 V at 0 dBm because VB
+is still 0 V during start-up. The ready timer's two false-wake cases of section 3 are open. The
+Python model and its planted fault are not built yet.
 
 ## 4. Set-up
 
@@ -224,9 +266,9 @@ fewer corners.
 | Bench | Kind | What it runs |
 |---|---|---|
 | wake | command | trim at 27 C through d_cosim, then a -10 dBm burst on the whole macro from zero state |
-| sens | command | the same at -18 dBm |
-| bursts | command | trim, VOUT forced through an ending burst and a stall at 1.12 V, then three -10 dBm bursts with gaps |
-| trim | command | trim at 27 C, then threshold ramps at 0, 27 and 70 C, with 20 mismatch samples at tt |
+| sens | command | the same at -18 dBm, from a preset state (VOUT at 1.10 V, every other node at 0 V, printed as preset_vout_v) for 4 us |
+| bursts | command | trim, VOUT forced through an ending burst and a stall at 1.12 V, a zero-state ramp that stalls at 1.00 V, then three -10 dBm bursts with gaps |
+| trim | command | trim at 27 C, then threshold ramps at 0, 27 and 70 C across the trimmed window and the untrimmed threshold that the found code implies, with 20 mismatch samples at tt |
 | benefit | deck | rect, replica, follower and iref at -15 dBm into 1.20 V, follower driving or grounded |
 | limit | deck | whole macro at 0 dBm from zero state, and a step from -10 to 0 dBm once settled |
 | limdc | deck | the limiter's DC points with VOUT forced |
@@ -236,40 +278,59 @@ fewer corners.
 | pce | deck | efficiency into 100 kohm at -10 dBm |
 | logic | command | self-checking bench of the trim search and a reset test in Icarus |
 | flow | command | the stock OpenROAD flow on sky130hd for the trim logic, slow and fast corners, 5% derate |
+| rect_cell | deck | the extracted rectifier alone into 1.20 V at -10 dBm (signoff/rect.toml) |
 | replica_cell | deck | the extracted replica alone at 50 nA (signoff/replica.toml) |
 | follower_cell | deck | the extracted follower alone with the gate filter as load (signoff/follower.toml) |
 
 `make crossings` runs the block benches and the trim at the crossing corners of
-signoff/crossings/intwake.toml, outside CI.
+signoff/crossings/intwake.toml, outside CI. `make trim-span` runs the trim at the four crossings
+that move the untrimmed threshold most, then 20 mismatch samples at the one farthest from
+1.20 V, and fails unless every crossing keeps a code to spare at each end at 3 sigma.
 
 Design failures met on the way are kept in doc/failures.md, and the design review table in
 doc/design_review.rst.
 
 ## 6. Layout
 
-The replica and the follower are drawn by layout/core.tcl in Magic from the kit's device
-generators, with the wiring as explicit rectangles and every port labelled on metal. `make
-layout` writes build/layout/replica.gds and build/layout/follower.gds. The replica is one
-nfet_01v8_lvt of six 2.5 um fingers at L 0.15 um, the finger width and length of the stage-1
-shunt device, whose end fingers are shorted dummies. The follower's tail pair forms one
+The core is drawn by layout/core.tcl in Magic from the kit's device generators, as three cells
+(rect, replica and follower), with the wiring as explicit rectangles and vias and every port
+labelled on metal. `make layout` writes build/layout/rect.gds, replica.gds and follower.gds.
+
+The rectifier's stage-1 devices (the shunt XMS1 and the series device XMD1) sit inside a closed
+p+ ring on VSS and a closed n-well ring on VOUT. XMS1 is eight 2.5 um fingers at L 0.15 um, in
+the replica's orientation, with a shorted dummy at each end. Stages 2 and 3 sit in four p-wells
+inside one deep n-well on VOUT, each p-well's tap tied to its device's anode. The six MIM
+capacitors form one row beside the devices, and G1's wiring stays west of the RF plates, so that
+extraction finds no capacitance from RF to G1. The rings are kept tight on the south side, where
+the replica is to be placed, but the replica and the rectifier are separate cells and the top
+level that places them is not drawn. With the replica's own guard ring the two would be about
+3.3 um apart, against about 2 um in the plan.
+
+The replica is one nfet_01v8_lvt of six 2.5 um fingers at L 0.15 um, the finger width and length
+of the shunt device, whose end fingers are shorted dummies. The follower's tail pair forms one
 two-finger device, its input pair is interdigitated as IN IN OUT OUT OUT OUT IN IN between two
-dummies, and its mirror as D M M D between two dummies. The cells are plotted below (doc/core_layout.png, drawn by doc/plot_layout.py
-from `make layout` at commit 55c03ae).
+dummies, and its mirror as D M M D between two dummies. The cells are plotted below
+(doc/core_layout.png, drawn by doc/plot_layout.py from `make layout` at commit 46734c0).
 
-![replica and follower](doc/core_layout.png)
+![rectifier, replica and follower](doc/core_layout.png)
 
-Each drawn cell has a configuration of kind analog (signoff/replica.toml, signoff/follower.toml)
-at tt, ss_cold and ff_hot, which requires zero DRC errors in the kit's KLayout deck and Magic's
-rules, an LVS match, and one row of its own on the extracted cell. Their results are listed
-below.
+Each drawn cell has a configuration of kind analog (signoff/rect.toml, signoff/replica.toml,
+signoff/follower.toml) at tt, ss_cold and ff_hot, which requires zero DRC errors in the kit's
+KLayout deck and Magic's rules, an LVS match, and one row of its own on the extracted cell. Their
+results from the CI run of section 3 are listed below.
 
 | Cell | Area (um2) | Row | Limit | Worst | Where |
 |---|---|---|---|---|---|
-| replica  | 19.9  | replica_voltage, VREP at 50 nA (V)            | 0.2 to 0.5   | 0.231 (0.441 at the other end) | ff_hot (ss_cold) |
-| follower | 383.1 | follower_offset, OUT against IN near 0.35 V (mV) | -10 to 10 | 1.79 | ss_cold |
+| rect     | 3204  | rect_current, into 1.20 V at -10 dBm, VB held at 0.35 V (uA) | at least 10 | @RECT@ |
+| replica  | 19.9  | replica_voltage, VREP at 50 nA (V)            | 0.2 to 0.5   | @REP@ |
+| follower | 383.1 | follower_offset, OUT against IN near 0.35 V (mV) | -10 to 10 | @FOL@ |
+
+The rect_current limit sits about 20% below the 12.6 uA that the schematic with its estimated
+wire loads gave at its worst corner (ff_hot). The board L-match is high-Q, so the rectifier's
+current moves by several percent for every 10 fF on RF, and the schematic without wire loads
+gives only 4.63 uA at tt (`signoff sim signoff/rect.toml rect_cell --schematic`).
 
 The planted layout fault (tests/faults/replica_length.patch) draws the replica at L 0.18 um, and
-the replica's LVS refuses it. In signoff/intwake.toml the two cells carry their layouts with
-parasitics "c", so every whole-macro bench runs their extracted netlists, and the schematics no
-longer carry wire loads. The rectifier is not drawn yet, so the rows that the specification
-states on the extracted core are judged with the rectifier as schematic.
+the replica's LVS refuses it. In signoff/intwake.toml the three cells carry their layouts with
+parasitics "c", so every whole-macro bench runs their extracted netlists, and their schematics
+carry neither wire loads nor well junctions, which Magic does not extract.
