@@ -220,7 +220,10 @@ the commit named beside it.
 The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526, 1.426 and
 1.412 us with ceilings of 0.1, 0.05 and 0.025 ns (`signoff sim signoff/intwake.toml wake --corner
 tt`, commit e17fb80 with the ceiling changed), so 0.1 ns is 7% off and cannot buy the time back.
-With the model of the next stage still to come, CI is near the 130 CPU-minutes of the plan only
+A second fresh-clone run of `.ci/run` at commit d442ed9, with nothing else on the machine, took
+1,485 s and summed about 154 minutes the same way (trim 50.8, limit 44.1, wake 21.3, bursts 20.7,
+pce 6.0, sens 5.3), since eight single-threaded runs on 8 cores still slow each other. With the
+model of the next stage still to come, CI is near the 130 CPU-minutes of the plan only
 when measured alone, and a 2-core machine has not been tried (cpu-budget in signoff/pending).
 
 ### 3.5 Open items
