@@ -9,8 +9,8 @@ import sys
 from pathlib import Path
 
 import measure
+from macro import LSB
 
-LSB = 0.016
 LOWEST, HIGHEST = 1, 14
 
 
