@@ -28,6 +28,7 @@ def forced_deck(run, code, ramp, name):
 {macro.trim_circuit(run, ramps=(STALL, START_STALL), strapped=1, code=code, ramp=ramp)}
 .save v(VOUT) v(WAKE)
 .control
+set num_threads=1
 option temp={run.temp:g}
 tran 10n {stop:g} uic
 wrdata {name}.txt v(VOUT) v(WAKE)
@@ -44,6 +45,7 @@ def bursts_deck(run, code):
 {macro.straps(code)}
 .save v(VOUT) v(WAKE)
 .control
+set num_threads=1
 tran 0.1n {BURSTS["toff3"]:g} 0 0.05n uic
 wrdata bursts.txt v(VOUT) v(WAKE)
 .endc

@@ -24,6 +24,7 @@ RTESTH  TESTH VOUTH 1k
 .save i(VTESTL) i(VTESTH) v(VOUTL) v(VOUTH)
 .tran 20n 40u uic
 .control
+set num_threads=1
 run
 meas tran il avg i(VTESTL) from=30u to=40u
 meas tran ih avg i(VTESTH) from=30u to=40u

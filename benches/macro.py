@@ -109,12 +109,12 @@ TRIM_READ = 51e-6
 # TRST pulse, and VOUT ramps up once more across the untrimmed threshold that the
 # found code implies. The last ramp's ends are parameters, so the trim and the ramps
 # run on one netlist.
-RAMP = [(0, 0), (2e-6, 1.0), (6e-6, 1.0), (7e-6, 1.08), (29e-6, 1.30), (31e-6, 1.30), (63e-6, 0.98),
-        (66e-6, 0.98), (67e-6, "untrimmed_low"), (83e-6, "untrimmed_high")]
+RAMP = [(0, 0), (2e-6, 1.0), (6e-6, 1.0), (7e-6, 1.08), (25e-6, 1.26), (26e-6, 1.26), (50e-6, 1.02),
+        (53e-6, 1.02), (54e-6, "untrimmed_low"), (70e-6, "untrimmed_high")]
 RAMP_SETTLED = 5.5e-6
-RAMP_UP_END = 31e-6
-RAMP_SWITCH = 63e-6
-RAMP_UNTRIMMED = 66e-6
+RAMP_UP_END = 26e-6
+RAMP_SWITCH = 50e-6
+RAMP_UNTRIMMED = 53e-6
 UNTRIMMED_CODE = 8
 LSB = 0.016
 UNTRIMMED_REACH = 0.08
@@ -183,7 +183,7 @@ RPINR   PINR TRST 1k
 
 def trim_deck(run, ramps=(RAMP,)):
     """The 27 C trim as a deck of its own."""
-    lines = ["option temp=27", f"tran 20n {TRIM_STOP} uic"]
+    lines = ["set num_threads=1", "option temp=27", f"tran 20n {TRIM_STOP} uic"]
     for pin in ("trim3", "trim2", "trim1", "trim0", "done", "range"):
         lines.append(f"meas tran {pin} find v({pin}) at={TRIM_READ}")
     control = "\n".join(lines)

@@ -13,6 +13,7 @@ RLOAD  VOUT 0 100k
 .save v(VOUT)
 .tran 0.1n 5u 0 0.05n uic
 .control
+set num_threads=1
 run
 meas tran vdc avg v(VOUT) from=4.5u to=5u
 * available power at -10 dBm is 100 uW

@@ -13,6 +13,7 @@ def ramp_deck(run, code):
 {macro.trim_circuit(run, strapped=1, code=code, switch=macro.RAMP_SWITCH, untrimmed=macro.untrimmed_window(code))}
 .save v(VOUT) v(WAKE)
 .control
+set num_threads=1
 option temp={run.temp:g}
 tran 20n {macro.RAMP[-1][0]:g} uic
 wrdata ramp.txt v(VOUT) v(WAKE)

@@ -28,6 +28,7 @@ def burst_deck(run, code, dbm, stop, preset):
 {start}
 .save v(VOUT) v(WAKE) v(xdut.ready) v(xdut.vref) v(xdut.vb)
 .control
+set num_threads=1
 tran 0.1n {stop} 0 0.05n uic
 wrdata burst.txt v(VOUT) v(WAKE) v(xdut.ready) v(xdut.vref) v(xdut.vb)
 .endc

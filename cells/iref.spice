@@ -49,10 +49,13 @@ XMP6 ILIM PG   SP6 SP6  sky130_fd_pr__pfet_01v8_lvt w=0.46 l=1   ad=0.13 as=0.13
 * From all nodes discharged, CK holds SX near 0.8*VOUT on any ramp and the
 * off-biased XMU keeps it there with pA. MS then pulls PG down, and XMSP with
 * XMSB charges NB straight from VOUT, because on the mirror current alone MN2's
-* gate would take over 1 us. MD, wide so that it beats CK's displacement current
-* on the ramp, drains SX once NB nears its final level, which opens both paths.
+* gate would take over 1 us. MD drains SX once NB nears its final level, which
+* opens both paths. At 10 um MD let go at 40% of the core current on a slow ramp
+* at ff_hot, and VREF then lagged by 1 us, long enough for a false WAKE at a
+* stall below the threshold. At 1 um the core overshot after a step and took
+* 1.35 us to settle at ss_cold, so MD is 5 um.
 XMS  PG   SX  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD  SX   NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XMD  SX   NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMU  SX   VOUT VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMSP SQ   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB SQ   SX  NB   VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

@@ -36,10 +36,11 @@ XM10 WN   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.2
 * ---- ready timer ----------------------------------------------------------------
 * About ICMP/2 charges RD (24 fF) to VOUT/2 in some 0.5 us at the ss_cold current;
 * a slower reference only delays it. XMRL passes the timer current only once VREF
-* (INM) is above about 0.45 V, so the start-up overshoot of the reference current
-* cannot rush RD.
+* (INM) is above about 0.45 V at ff_hot, so the start-up overshoot of the
+* reference current cannot rush RD. It is a regular nfet, because an lvt one
+* opened at 0.25 V at ff_hot, with VREF still 1 us from settling.
 XMR1 RL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMRL RP   INM  RL  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMRL RP   INM  RL  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMR2 RP   RP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3 RD   RP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCRD RD   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
@@ -51,9 +52,11 @@ XCRD RD   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
 * only once VOUT is back above about 0.7 V. XCPK is large because XMG still
 * conducts while VOUT falls through 0.8 V, and a small PK bled away through XMQ
 * and XMG at ff_hot before RD was empty.
-XMPK PK   PK   VOUT PK  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+* XMPK and XMQ are wide, so PK sits about 0.3 V below the peak and a fall from
+* 1.10 V to 0.40 V empties RD at ss_cold; at minimum width it did not.
+XMPK PK   PK   VOUT PK  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XCPK PK   VSS  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
-XMQ  RG   VOUT PK  PK   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMQ  RG   VOUT PK  PK   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK  RD   RG   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG  RG   VOUT VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42
 

@@ -156,10 +156,14 @@ The findings are listed in order of severity.
      - benefit, startup, stab
    * - 18
      - With VOUT ramped from zero to 1.00 V and held, READY rises while VREF is still settling,
-       and WAKE pulses for 0.2 to 0.5 us below the window at ff_hot.
+       and WAKE pulses for 0.2 to 0.5 us below the window at ff_hot. After a fall from 1.10 to
+       0.40 V the timer keeps its charge, and READY rises early at ss_cold.
      - blocks wake_clean in use at the fast hot corner
-     - Open. READY must wait for VREF itself, not only for the reference current.
-     - bursts (start_stall_false_wakes, false_wake_bursts)
+     - The start-up path holds on until the core is near its final current (MD 5 um), and the
+       ready timer's gate is a regular nfet. A fall of 0.7 V now empties the timer, because
+       the peak-hold devices are 4 um wide.
+     - bursts (stall_false_wakes, start_stall_false_wakes, false_wake_bursts), startup
+       (ref_startup)
    * - 19
      - A 0.1 ns step ceiling moved the wake time at tt by 7% (1.526 against 1.426 us), so the
        RF benches cannot be made cheaper that way.
