@@ -46,11 +46,14 @@ signoff:
 CROSSINGS ?= ss_cold,ff_hot_low,ss_passives_low,ff_passives_high
 TRIM_CROSSINGS ?= sf,fs,ss_passives_low,ff_passives_high,ff_hot_low
 
+# Both runs go ahead when a row misses, and the target then fails.
 crossings: all
+	status=0; \
 	signoff sim signoff/crossings/intwake.toml startup limdc stab benefit iq --corner $(CROSSINGS) \
-		--out build/signoff/crossings-blocks
+		--out build/signoff/crossings-blocks || status=$$?; \
 	signoff sim signoff/crossings/intwake.toml trim --corner $(TRIM_CROSSINGS) --at temp=27 --samples 0 \
-		--out build/signoff/crossings-trim
+		--out build/signoff/crossings-trim || status=$$?; \
+	exit $$status
 
 # ---- trim span ------------------------------------------------------------------
 # The 27 C trim at the process and passives crossings, then 20 mismatch samples at

@@ -8,7 +8,7 @@ intwake design review
 The plan was read against the specification before design work, and the faults below were shown
 on worked cases. A second reading of the plan added the cases R2-1 and R2-2. The first cut was
 then measured at its corners and at the crossings of the ranges, and a third reading of the
-plan for the drawn core added the cases 11 to 17. Runs on the drawn core added 18 and 19. Each row gives the
+plan for the drawn core added the cases 11 to 17. Runs on the drawn core added 18 to 20. Each row gives the
 failing case, its severity, the fix in the design and the bench or run that covers it. Figures
 and their runs are in the datasheet (README, section 3).
 
@@ -170,3 +170,10 @@ The findings are listed in order of severity.
      - minor
      - The RF benches keep 0.05 ns, which is within 1% of 0.025 ns (1.412 us).
      - wake at tt with the three ceilings, recorded in the datasheet
+   * - 20
+     - On the ss_cold start-up ramp the reference current runs up to 5.9% above its final value
+       while VOUT rises, and is within 5% of it only from a VOUT of 1.150 V, against settling
+       before 1.10 V. A start-up device of 10 um settles it by 1.068 V but brings back case 18.
+     - minor, since a high VREF raises the threshold and can only delay WAKE
+     - Open, listed in signoff/pending (ref-settle-ramp).
+     - startup (ref_ready_ramp_us, vout_ref_ready_v), bursts (start_stall_false_wakes)
