@@ -131,9 +131,10 @@ The findings are listed in order of severity.
    * - 14
      - The CI time table left out the trim ramps, the model corners and the extracted core.
      - minor
-     - Table rebuilt with every item, about 128 CPU-minutes.
-     - The CPU table in the datasheet, from the CI run. The trim ramps cover only the trimmed
-       window and the implied untrimmed threshold, and sens starts from a preset state.
+     - Table rebuilt with every item. The trim ramps cover only the trimmed window and the
+       implied untrimmed threshold, sens starts from a preset state, every ngspice run keeps one
+       thread and KLU is the solver. 64.4 CPU-minutes and 1,996 s of wall time on two cores.
+     - The CPU table in the datasheet, from the CI run of commit 7c2f6e2 held to two cores.
    * - 15
      - comp_benefit at 1.09 against 1.3, with the rectifier power-limited at -15 dBm.
      - blocks comp_benefit for this architecture
@@ -174,6 +175,8 @@ The findings are listed in order of severity.
      - On the ss_cold start-up ramp the reference current runs up to 5.9% above its final value
        while VOUT rises, and is within 5% of it only from a VOUT of 1.150 V, against settling
        before 1.10 V. A start-up device of 10 um settles it by 1.068 V but brings back case 18.
+       On the RF start-up at ff_hot VREF overshoots to 0.787 V and WAKE comes 0.37 us after
+       READY, at 1.158 us.
      - minor, since a high VREF raises the threshold and can only delay WAKE
      - Open, listed in signoff/pending (ref-settle-ramp).
      - startup (ref_ready_ramp_us, vout_ref_ready_v), bursts (start_stall_false_wakes)

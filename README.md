@@ -54,32 +54,33 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 ## 3. Results
 
 Every figure below comes from one run of `.ci/run` (which calls `signoff run` on each
-configuration in signoff/) on a fresh clone of commit c135ff2, with the three corners tt,
-ss_cold and ff_hot. The core (rectifier, replica and follower) is drawn, and every whole-macro
-bench runs its extracted netlist with capacitance (section 6). The reference, limiter, divider,
-comparator and storage capacitor are schematics with junction areas and estimated wire loads.
-Rows marked "extracted core" are judged on that mix, the others on the schematics of their own
-benches. The table lists the worst value over the corners and the corner where it lies.
+configuration in signoff/) on a fresh clone of commit 7c2f6e2, held to two cores of the machine
+with `taskset -c 6,7`, with the three corners tt, ss_cold and ff_hot. The core (rectifier,
+replica and follower) is drawn, and every whole-macro bench runs its extracted netlist with
+capacitance (section 6). The reference, limiter, divider, comparator and storage capacitor are
+schematics with junction areas and estimated wire loads. Rows marked "extracted core" are judged
+on that mix, the others on the schematics of their own benches. The table lists the worst value
+over the corners and the corner where it lies.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | met |
-| t_wake, RF on at -10 dBm to WAKE (us, extracted core) | at most 2 | 1.884 | ss_cold (tt 1.249, ff_hot 0.870) | met |
+| t_wake, RF on at -10 dBm to WAKE (us, extracted core) | at most 2 | 1.803 | ss_cold (tt 1.313, ff_hot 1.158) | met |
 | wake_clean, early WAKE pulses (extracted core) | 0 | 0 | every corner | met |
-| vout_m10dbm, output at -10 dBm into 2 uA (V, extracted core) | at least 1.35 | 1.417 | ff_hot (tt 1.541, ss_cold 1.645) | met |
+| vout_m10dbm, output at -10 dBm into 2 uA (V, extracted core) | at least 1.35 | 1.421 | ff_hot (tt 1.543, ss_cold 1.646) | met |
 | comp_benefit, compensated over grounded current | at least 1.3 | 1.128 | tt | out of reach |
-| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.183 to 1.199 | corners, 0 to 70 C | met |
-| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.178 to 1.205 | tt, 0 to 70 C | met |
+| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.183 to 1.198 | corners, 0 to 70 C | met |
+| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.171 to 1.212 | tt, 0 to 70 C | met |
 | vth_untrimmed, code 8 (V, reported) | none | 1.187 to 1.206 | corners, 0 to 70 C | measured |
-| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.143 to 1.231 | tt, 0 to 70 C | measured |
-| hysteresis (mV) | at least 50 | 80.4 | ff_hot 0 C | met |
-| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.755 | ss_cold | met |
+| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.145 to 1.232 | tt, 0 to 70 C | measured |
+| hysteresis (mV) | at least 50 | 80.8 | ff_hot 0 C | met |
+| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.756 | ss_cold | met |
 | own_current at 1.20 V (uA) | at most 1.8 | 1.534 | tt | met |
 | model_startup (%) | at most 15 | none | tt | not built |
 | follower_pm (deg) | at least 60 | 91.6 | ss_cold | met |
-| ref_startup (us) | at most 1.0 | 0.615 | ss_cold | met |
-| follower_startup (us) | at most 2.0 | 1.285 | ss_cold | met |
-| limiter_pm (deg) | at least 45 | 55.9 | ss_cold | met |
+| ref_startup (us) | at most 1.0 | 0.895 | ss_cold | met |
+| follower_startup (us) | at most 2.0 | 1.360 | ss_cold | met |
+| limiter_pm (deg) | at least 45 | 55.7 | ss_cold | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0 | logic | met |
 | flow_violations, slack_slow, slack_fast (ns) | 0, at least 0 | 0, 4.535, 0.257 | flow | met |
 | wake_m18dbm (stretch, from a preset VOUT of 1.10 V) | 1 | 0 | tt | missed |
@@ -89,14 +90,14 @@ The project's own rows, from the design review, are listed next.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| false_wake_bursts, WAKE edges below the trimmed window | 0 | 2 | ss_cold (1 at ff_hot) | missed |
+| false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold and ff_hot | met |
 | pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | missed |
-| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.922 | ss_cold | met |
+| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.923 | ss_cold | met |
 | limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.753 | ss_cold | met |
 | limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.526 | ff_hot | met |
 | limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.743 | ss_cold | met |
 | limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.842 | tt | met |
-| startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.609 | ff_hot | met |
+| startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.608 | ff_hot | met |
 | startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | met |
 | rect_current, extracted rectifier into 1.20 V at -10 dBm (uA) | at least 10 | 11.56 | ss_cold | met |
 | replica_voltage, extracted replica at 50 nA (V) | 0.2 to 0.5 | 0.231 | ff_hot | met |
@@ -104,15 +105,16 @@ The project's own rows, from the design review, are listed next.
 
 The planted faults (the limiter sense-divider swap, the logic range-flag slip and the replica
 drawn at L 0.18 um) were all caught. The run ended SIGNOFF PASS for rect, replica and follower
-and SIGNOFF OPEN for intwake, and its wall time was 1,536 s on 8 cores.
+and SIGNOFF OPEN for intwake, and its wall time was 1,996 s on the two cores.
 
-false_wake_bursts fails in two cases that share one cause, READY rising before VREF has settled
-(doc/failures.md, section 3). A zero-state ramp to 1.00 V that stalls gives one WAKE pulse at
-ff_hot, with either reference. After a decay from 1.10 to 0.40 V, the stall at 1.12 V gives two
-pulses at ss_cold since the sub-bandgap reference, whose VREF holds up during the decay, so the
-ready timer keeps charging and the peak-hold reset does not fire. The limit bench stops at
-4.5 us, while VOUT is still rising on the start-up clamp's release, so the handover at the full
-0 dBm current is judged by limiter_handover in limdc, which forces 200 uA.
+The two false-wake cases of the bursts bench, a zero-state ramp to 1.00 V that stalls (one WAKE
+pulse at ff_hot) and a stall at 1.12 V after a decay from 1.10 to 0.40 V (two pulses at ss_cold),
+came from READY rising before VREF had settled (doc/failures.md, section 3). The reference's
+start-up device is now 5 um, so its path pushes the core close to its final current, the ready
+timer's gate is a regular nfet, and the peak-hold devices are 4 um wide, so the reset empties the
+timer after the decay. Both cases now give no WAKE edge. The limit bench stops at 4.5 us, while
+VOUT is still rising on the start-up clamp's release, so the handover at the full 0 dBm current
+is judged by limiter_handover in limdc, which forces 200 uA.
 
 ### 3.1 Wake-time budget
 
@@ -123,108 +125,118 @@ read as logic levels of VOUT. The start-up clamp's holding level is VOUT average
 
 | Corner | Code | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VOUT at READY (V) | Start-up clamp hold (V) | VOUT at 6 us (V) | VREF (V) | VB (V) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt      | 8 | 0.665 | 1.249 | 1.249 | 1.492 | 1.519 | 1.541 | 0.704 | 0.356 |
-| ss_cold | 8 | 0.751 | 1.884 | 1.884 | 1.622 | 1.641 | 1.645 | 0.702 | 0.436 |
-| ff_hot  | 7 | 0.589 | 0.854 | 0.870 | 1.322 | 1.353 | 1.417 | 0.704 | 0.250 |
+| tt      | 8 | 0.668 | 1.170 | 1.313 | 1.494 | 1.519 | 1.543 | 0.704 | 0.356 |
+| ss_cold | 8 | 0.755 | 1.802 | 1.803 | 1.628 | 1.641 | 1.646 | 0.702 | 0.436 |
+| ff_hot  | 7 | 0.596 | 0.787 | 1.158 | 1.317 | 1.353 | 1.421 | 0.705 | 0.250 |
 
-READY sets the wake time, and WAKE follows it within 16 ns. With the sub-bandgap reference READY
-comes 0.25 to 0.65 us later than with the first one (0.848 us at tt and 1.228 us at ss_cold at
-commit e11d9a7), so t_wake at ss_cold keeps only 0.12 us of margin. At ff_hot VOUT is held near
-1.35 V by the start-up clamp until its release after READY, so vout_m10dbm there is read on a
-rising output.
+At ss_cold READY sets the wake time, and WAKE follows it within 1 ns, with 0.20 us of margin.
+At tt and ff_hot WAKE comes 0.14 and 0.37 us after READY. A copy of the ff_hot wake deck with the
+comparator's nodes saved (2 us, same commit) shows why: while VOUT rises the reference overshoots
+to 0.787 V, against 0.705 V settled, and the divider's tap, still settling on its string, crosses
+it only at 1.23 us, with VOUT at 1.35 V. The overshoot can only delay WAKE
+(ref-settle-ramp in signoff/pending, section 3.2). At ff_hot VOUT is held near 1.35 V by the
+start-up clamp until its release after READY, so vout_m10dbm there is read on a rising output.
 
 ### 3.2 Gate RC and reference start-up
 
-Two tail devices in the follower bring the shunt-gate time constant to 0.267 us at ss_cold
-(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 0.756 us with the
-follower as schematic (1.381 us on the extracted follower at commit 70e1d34). On the
-ss_cold start-up ramp the reference current is within 5% of its final value at 4.00 us, with
-VOUT at 0.957 V, below the 1.10 V by which it must have settled (startup bench, both at
-commit e11d9a7).
+Two tail devices in the follower bring the shunt-gate time constant to 0.280 us at ss_cold
+(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 1.360 us on the
+extracted follower. The startup bench steps VOUT to 1.20 V and ramps it from zero in 5 us. After
+the step the reference current is within 5% of its final value in 0.595, 0.895 and 0.310 us at
+tt, ss_cold and ff_hot. On the ramp it is within 5% from 4.02 us at tt (VOUT 0.963 V), 4.81 us
+at ss_cold (VOUT 1.150 V) and 4.05 us at ff_hot (VOUT 0.968 V). At ss_cold that is 50 mV of VOUT
+later than the 1.10 V by which the design wants it settled: the 5 um start-up device pushes the
+core close to its final current, and on a rising VOUT the core then runs up to 5.9% above it. A
+10 um start-up device settled it by 1.068 V but put back the false wake at ff_hot (doc/failures.md,
+section 3), so the overshoot, which raises the threshold and can only delay WAKE, stays open
+(ref-settle-ramp in signoff/pending).
 
 The p-well and deep n-well diodes of the rectifier move the wake bench by little. With them,
 t_wake was 1.411 us and VOUT 1.559 V at tt, and without them 1.406 us and 1.552 V
 (`signoff sim signoff/intwake.toml wake --corner tt` on commit db47868, once as committed and
 once with the rectifier's XJ diodes removed). The drawn rectifier no longer carries them, since
-Magic does not extract them. The limit bench's p-well forward bias (up to 0.762 V at 0 dBm and
+Magic does not extract them. The limit bench's p-well forward bias (up to 0.761 V at 0 dBm and
 0.686 V at -10 dBm, at ss_cold in the CI run) is therefore read from node voltages with no
 junction to clamp it. The settled stage-1 minimum at 0 dBm is -0.359 to -0.418 V.
 
 ### 3.3 Crossings
 
 Each block's shortest bench was run once at the crossings of the specification's ranges with
-`make crossings` (commit e11d9a7, schematic). The corners are ss_cold, ff_hot_low (ff, 70 C,
+`make crossings` (commit 22e1463, schematic). The corners are ss_cold, ff_hot_low (ff, 70 C,
 VOUT forced to 1.10 V), ss_passives_low (ss, 27 C, resistors and capacitors low) and
 ff_passives_high (ff, 27 C, resistors and capacitors high). The figures are listed below.
 
 | Figure | ss_cold | ff_hot_low | ss_passives_low | ff_passives_high |
 |---|---|---|---|---|
-| ref_startup, worst of step and ramp (us) | 0.951 | 0.362 | 0.626 | 0.748 |
-| VOUT when the reference is ready on the ramp (V) | 0.957 | 1.069 | 1.068 | 0.990 |
-| follower_startup (us) | 0.756 | 0.467 | 0.826 | 0.673 |
-| follower phase margin (deg) | 93.3 | 94.5 | 90.5 | 102.5 |
-| limiter phase margin, worst (deg) | 57.2 | 88.7 | 63.4 | 67.3 |
-| start-up clamp at 1.25 V (uA) | 0.366 | 1.611 | 0.541 | 0.528 |
-| start-up clamp 200 uA point (V) | 1.824 | 1.557 | 1.788 | 1.632 |
-| regulating clamp at 1.45 V (uA) | 0.049 | 0.530 | 0.072 | 0.136 |
-| regulating clamp 200 uA point (V) | 1.797 | 1.721 | 1.846 | 1.660 |
-| highest VOUT in the 200 uA handover (V) | 1.827 | 1.763 | **1.977** | 1.701 |
-| own current (uA) | 0.877 | 2.024 | 1.173 | 1.411 |
-| compensation ratio at -15 dBm | 1.122 | 1.050 | 1.116 | 1.066 |
+| ref_startup, worst of step and ramp (us) | 0.895 | 0.353 | 0.636 | 0.561 |
+| VOUT when the reference is ready on the ramp (V) | 1.150 | 0.943 | 1.042 | 0.934 |
+| follower_startup (us) | 1.360 | 0.498 | 1.026 | 0.551 |
+| follower phase margin (deg) | 91.6 | 92.8 | 88.7 | 100.8 |
+| shunt-gate time constant, fol_tau_us (us) | 0.280 | 0.129 | 0.195 | 0.139 |
+| limiter phase margin, worst (deg) | 55.7 | 91.5 | 57.1 | 67.9 |
+| start-up clamp at 1.25 V (uA) | 0.367 | 1.608 | 0.543 | 0.526 |
+| start-up clamp 200 uA point (V) | 1.824 | 1.557 | 1.788 | 1.631 |
+| regulating clamp at 1.45 V (uA) | 0.050 | 0.526 | 0.073 | 0.134 |
+| regulating clamp 200 uA point (V) | 1.743 | 1.762 | 1.789 | 1.724 |
+| highest VOUT in the 200 uA handover (V) | 1.825 | 1.802 | 1.826 | 1.790 |
+| own current (uA) | 1.120 | 2.439 | 1.550 | 1.667 |
+| compensation ratio at -15 dBm | 1.161 | 1.072 | 1.157 | 1.096 |
 
-The block table above was run on the first reference. With the sub-bandgap reference of commit
-360de32 the limiter's handover at ss_passives_low peaks at 1.826 V, against 1.977 V before
-(`signoff sim signoff/crossings/intwake.toml limdc --corner ss_passives_low`), and
-limiter_handover is now a row at every sign-off corner. The own current exceeds 1.8 uA only at
-ff_hot_low, a case outside the typical corner where the specification states it.
+Every block works at every crossing. The own current exceeds 1.8 uA only at ff_hot_low, a case
+outside the typical corner where the specification states it. The VOUT at which the reference is
+ready on the ss_cold ramp, 1.150 V, is above the 1.10 V of the design (section 3.2). The same
+target's trim runs at 27 C add ff_hot_low: code 7, untrimmed threshold 1.2061 V, trimmed rising
+threshold 1.1900 V, hysteresis 82.1 mV.
 
 The first reference carried the lvt nfet threshold in VREF, which put the untrimmed threshold at
 1.131 V at sf and 1.262 V at fs (codes 13 and 4) and left no room for mismatch. The wake
 reference is now a sub-bandgap sum of a pnp's VEB and the PTAT current, which cut VREF's corner
-moves from about 37 mV to 12 mV. `make trim-span` (commit c135ff2, schematic, 27 C) gave the
+moves from about 37 mV to 12 mV. `make trim-span` (commit 22e1463, schematic, 27 C) gave the
 codes below, with 20 mismatch samples at ss_passives_low, the crossing farthest from 1.20 V.
 
 | Corner | Code | Untrimmed threshold (V) | Trimmed rising threshold (V) | Hysteresis (mV) | Codes to spare at 3 sigma (low, high) |
 |---|---|---|---|---|---|
-| sf               | 9 | 1.1823 | 1.1976 | 86.9 | 5.6, 2.6 |
-| fs               | 7 | 1.2147 | 1.1985 | 83.7 | 3.6, 4.6 |
-| ss_passives_low  | 7 | 1.2200 | 1.2035 | 86.5 | 3.6, 4.6 |
-| ff_passives_high | 9 | 1.1814 | 1.1971 | 84.4 | 5.6, 2.6 |
+| sf               | 9 | 1.1821 | 1.1975 | 86.8 | 5.6, 2.6 |
+| fs               | 7 | 1.2149 | 1.1986 | 83.8 | 3.6, 4.6 |
+| ss_passives_low  | 7 | 1.2204 | 1.2040 | 87.0 | 3.6, 4.6 |
+| ff_passives_high | 9 | 1.1816 | 1.1968 | 84.2 | 5.6, 2.6 |
 
-Over the 20 samples the untrimmed threshold has a mean of 1.2146 V and a sigma of 12.8 mV
-(2.39 codes at 3 sigma), the codes run from 6 to 8, and no search ended with range_error. The
-trimmed rising threshold is 1.185 to 1.214 V at mean +- 3 sigma. Every crossing thus keeps at
+Over the 20 samples the untrimmed threshold has a mean of 1.2154 V and a sigma of 12.9 mV
+(2.42 codes at 3 sigma), the codes run from 6 to 8, and no search ended with range_error. The
+trimmed rising threshold is 1.180 to 1.213 V at mean +- 3 sigma. Every crossing thus keeps at
 least 2.6 codes to spare at each end. The kit gives the pnp no process corner of its own, so this
 skew leaves out the spread of VEB, a few mV.
 
 ### 3.4 CPU time
 
-Each bench's time below is the span from the first to the last file that its runs wrote in the
-CI run of commit c135ff2, summed over its runs. That run shared the 8 cores with two runs of
-`make trim-span`, so these times overstate the CPU time. The second column sums the CPU (user)
-time of the same benches run alone with `signoff sim signoff/intwake.toml BENCH`, each one at
-the commit named beside it.
+The CI run of section 3 (commit 7c2f6e2, fresh clone, empty HOME, held to two cores with
+`taskset -c 6,7` and timed with `/usr/bin/time -v`) took 1,996 s of wall time and 3,814 s of user
+and 50 s of system CPU time, 64.4 CPU-minutes in all. signoff ran two runs at once, one on
+each core, and every ngspice run keeps one thread (`set num_threads=1`, since ngspice's OpenMP
+took two threads by default) with KLU as its solver. Each bench's time below is the span from the
+first to the last file that each of its runs wrote, summed over its runs, in that run.
 
-| Bench | Runs | In CI (min) | Alone (min) | Run alone |
-|---|---|---|---|---|
-| trim, 27 C trim and ramps over the trimmed window | 69 | 61.1 | about 52 (about 45 s a run) | tt, 27 C: 41 s at commit 1e3b924, whose ramps had a 50 ns step, estimated here for the 20 ns step kept since |
-| limit, 4.5 us, two circuits | 3 | 42.0 | about 31 (10.5 at ss_cold) | ss_cold, commit 46734c0 |
-| wake, 6 us after trim, extracted core | 3 | 23.3 | 18.3 | all three, commit 46734c0 |
-| bursts | 2 | 20.4 | about 18 | not run alone |
-| pce | 1 | 6.1 | about 5 | not run alone |
-| sens, from a preset state | 1 | 5.2 | 4.7 | tt, commit 1e3b924 |
-| benefit, iq, limdc, stab, startup | 11 | 1.6 | about 1.5 | not run alone |
-| logic, flow, drawn cells and their rows, faults | | about 4 | about 4 | not run alone |
-| total | | about 164 | about 135 | |
+| Bench | Runs | CPU (min) |
+|---|---|---|
+| trim, 27 C trim and ramps over the trimmed window | 69 | 23.1 |
+| wake, 6 us after trim, extracted core | 3 | 9.7 |
+| bursts | 2 | 8.9 |
+| limstep, -10 to 0 dBm step with READY high | 3 | 7.5 |
+| limit, 4.5 us from zero state at 0 dBm | 3 | 7.0 |
+| pce | 1 | 2.5 |
+| sens, from a preset state | 1 | 2.1 |
+| flow, the trim logic through the OpenROAD flow | 1 | 2.0 |
+| benefit, iq, limdc, stab, startup | 11 | 0.6 |
+| logic | 1 | under 0.1 |
+| total of the intwake benches | | 63.5 |
 
-The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526, 1.426 and
-1.412 us with ceilings of 0.1, 0.05 and 0.025 ns (`signoff sim signoff/intwake.toml wake --corner
-tt`, commit e17fb80 with the ceiling changed), so 0.1 ns is 7% off and cannot buy the time back.
-A second fresh-clone run of `.ci/run` at commit d442ed9, with nothing else on the machine, took
-1,485 s and summed about 154 minutes the same way (trim 50.8, limit 44.1, wake 21.3, bursts 20.7,
-pce 6.0, sens 5.3), since eight single-threaded runs on 8 cores still slow each other. With the
-model of the next stage still to come, CI is near the 130 CPU-minutes of the plan only
-when measured alone, and a 2-core machine has not been tried (cpu-budget in signoff/pending).
+The drawn cells' DRC, LVS, extraction and rows took under 30 s of wall time together (their
+reports). The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526,
+1.426 and 1.412 us with ceilings of 0.1, 0.05 and 0.025 ns (`signoff sim signoff/intwake.toml
+wake --corner tt`, commit e17fb80 with the ceiling changed), so 0.1 ns is 7% off and cannot buy
+the time back. CPU time per run grows when more runs share the machine: at commit d442ed9 a
+fresh-clone CI run with eight runs at once on all eight cores summed about 154 minutes of bench
+time the same way.
 
 ### 3.5 Open items
 
@@ -233,8 +245,9 @@ three attempt records (doc/attempts), because a power-limited rectifier with one
 device of six cannot gain 30% in current. The benefit bench prints the absorbed and delivered
 powers of both rectifiers on every run, 14.8 and 4.34 uW compensated against 13.8 and 3.85 uW
 grounded at tt in the CI run (1.128). The stage-1 pump node reaches -0.71 V at 0 dBm because VB
-is still 0 V during start-up. The ready timer's two false-wake cases of section 3 are open. The
-Python model and its planted fault are not built yet.
+is still 0 V during start-up. The reference current overshoots on a rising VOUT and settles on the
+ss_cold ramp only at a VOUT of 1.150 V (section 3.2). The Python model and its planted fault are
+not built yet.
 
 ## 4. Set-up
 

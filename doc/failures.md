@@ -60,7 +60,7 @@ ones say so and stand in signoff/pending too.
 | The trimmed threshold was 1.168 V at ff_hot and 70 C. | The lvt hysteresis switch XMHS leaked across XRH and lifted TAP by 7.3 mV at ff and 70 C. | A regular pfet, which gives 1.183 V there. |
 | WAKE pulsed high for 0.2 to 0.5 us with VOUT held at 1.00 V, below the window, about 0.2 us after a 2 us ramp from zero at ff_hot (27 and 70 C). It was first seen in the trim bench's start-up (one run of 69 in CI at commit 70e1d34, and 52 of 189 runs with the sub-bandgap reference, `signoff sim signoff/intwake.toml trim --corner tt,ss_cold,ff_hot --at temp=0,27,70 --samples 20` on the reference of commit 360de32, read from each run's ramp record). The bursts bench holds the case (a zero-state ramp to 1.00 V that stalls). | On a slow ramp at ff_hot the reference's start-up device MD (10 um) let go at about 40% of the core current, and the core then took about 1 us more to reach its final current, so VREF lagged VOUT. The ready timer's gate, an lvt nfet on VREF, opened at about 0.25 V of VREF there, and READY rose with VREF 0.14 V below the tap. A low VREF lowers the threshold, so a half-settled reference woke early instead of late. | MD is 5 um, so the start-up path pushes the core close to its final current, and XMRL is a regular nfet, which opens the timer at about 0.45 V of VREF at ff_hot. READY now rises with VREF 16 mV above the tap and climbing. Tried on the way, in scratch decks of the bursts and wake benches on the extracted core: a regular XMRL alone shortened the pulse to 0.26 us; a regular XMRL at L 6 um to 67 ns, but put the wake time at ss_cold over 2 us; MD at 1 um removed the pulse, but the core then overshot after a step and ref_startup at ss_cold rose to 1.35 us (limit 1 us), and 4 um gave 0.97 us. |
 | With the sub-bandgap reference, the bursts bench's stall at 1.12 V after a decay from 1.10 to 0.40 V gave two WAKE pulses at ss_cold, where the first reference gave none (`signoff sim signoff/intwake.toml bursts --corner ff_hot,ss_cold`, commit fbf6e33). | VREF holds above the timer's gate down to a VOUT of about 0.72 V, so the ready timer kept charging RD during the decay, to 0.46 V. The peak-hold reset fired only once VOUT fell below about 0.38 V at ss_cold, because PK sat 0.36 V below the peak and XMQ needs a threshold more, so RD was not emptied. On the next rise READY asserted as soon as VOUT/2 passed RD, before VREF had settled. | XMPK and XMQ are 4 um wide in place of 0.42 um. PK sits 0.28 V below the peak, XMQ empties RD at the bottom of the 0.7 V fall, and READY comes 0.5 us after VREF has settled. |
-| On the startup bench's 5 us ramp at ss_cold the reference current overshoots its final value by up to 5.9% while VOUT rises, and is within 5% of it only from 4.81 us, with VOUT at 1.150 V, against settling before 1.10 V (intwake architecture, section 4.6). With MD at 10 um it was within 5% from 4.46 us, at 1.068 V (`signoff sim signoff/intwake.toml startup --corner ss_cold`, in the CI run of commit 22e1463 and on commit 937d824). | The 5 um start-up device pushes the core close to its final current, and on a rising VOUT the core then runs above it. In the same deck at ss_cold with VREF recorded, VREF stands 31 mV above its final value at VOUT 1.10 V and 60 mV at the end of the ramp, and settles within 0.5 us once VOUT stops (32 mV at the end of the ramp with MD at 10 um, from below the final current). | Open. The error is in the direction that raises the threshold, so it can only delay WAKE, and the bursts bench's ramp that stalls at 1.12 V gives no WAKE edge at ss_cold or ff_hot. MD at 10 um would put back the false wake at ff_hot of the row above. Listed in signoff/pending. |
+| On the startup bench's 5 us ramp at ss_cold the reference current overshoots its final value by up to 5.9% while VOUT rises, and is within 5% of it only from 4.81 us, with VOUT at 1.150 V, against settling before 1.10 V (intwake architecture, section 4.6). With MD at 10 um it was within 5% from 4.46 us, at 1.068 V (`signoff sim signoff/intwake.toml startup --corner ss_cold`, in the CI run of commit 22e1463 and on commit 937d824). | The 5 um start-up device pushes the core close to its final current, and on a rising VOUT the core then runs above it. In the same deck at ss_cold with VREF recorded, VREF stands 31 mV above its final value at VOUT 1.10 V and 60 mV at the end of the ramp, and settles within 0.5 us once VOUT stops (32 mV at the end of the ramp with MD at 10 um, from below the final current). | Open. The error is in the direction that raises the threshold, so it can only delay WAKE, and the bursts bench's ramp that stalls at 1.12 V gives no WAKE edge at ss_cold or ff_hot. MD at 10 um would put back the false wake at ff_hot of the row above. On the RF start-up at ff_hot VREF overshoots to 0.787 V, against 0.705 V settled, and WAKE comes 0.37 us after READY, at 1.158 us (a copy of the ff_hot wake deck with the comparator's nodes saved, commit 7c2f6e2). Listed in signoff/pending. |
 | READY came early after a burst at ff_hot (timer node left at 0.29 V). | The peak-hold capacitor bled away before the timer node emptied. | A larger peak-hold capacitor. |
 | An lvt XMGP in the limiter leaked 0.53 uA at 1.45 V at ff_hot. | Low threshold at the fast hot corner. | Reverted to a regular pfet. |
 
