@@ -26,15 +26,7 @@ def forced_deck(run, code, ramp, name):
     stop = (STALL, START_STALL)[ramp][-1][0]
     return f"""* VOUT forced through {name}, code {code}
 {macro.trim_circuit(run, ramps=(STALL, START_STALL), strapped=1, code=code, ramp=ramp)}
-.save v(VOUT) v(WAKE)
-.control
-set num_threads=1
-option temp={run.temp:g}
-tran 10n {stop:g} uic
-wrdata {name}.txt v(VOUT) v(WAKE)
-.endc
-.end
-"""
+{macro.recorded(f"tran 10n {stop:g} uic", ["VOUT", "WAKE"], name, temp=run.temp)}"""
 
 
 def bursts_deck(run, code):
@@ -43,14 +35,7 @@ def bursts_deck(run, code):
 {run.includes(macro.ROOT / "benches/rfsource.spice", run.kit_inverter())}
 {macro.macro_environment(source=f"dbm=-10 {timing}")}
 {macro.straps(code)}
-.save v(VOUT) v(WAKE)
-.control
-set num_threads=1
-tran 0.1n {BURSTS["toff3"]:g} 0 0.05n uic
-wrdata bursts.txt v(VOUT) v(WAKE)
-.endc
-.end
-"""
+{macro.recorded(f"tran 0.1n {BURSTS['toff3']:g} 0 0.05n uic", ["VOUT", "WAKE"], "bursts")}"""
 
 
 def false_wakes(path):

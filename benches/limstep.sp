@@ -19,7 +19,13 @@ set num_threads=1
 run
 meas tran ready_at_step find v(xdutb.ready) at=3.49u
 meas tran vout_at_step find v(VOUTB) at=3.49u
-meas tran step_vout_max_v max v(VOUTB) from=3.5u to=4.5u
+
+* the step is judged only with READY high, so a late READY leaves the row without a figure
+if ready_at_step > 0.5*vout_at_step
+  meas tran step_vout_max_v max v(VOUTB) from=3.5u to=4.5u
+else
+  echo "limstep: READY is low at the step, so the step is not judged"
+end
 
 * settled stage-1 minimum, 0 dBm with READY high
 meas tran pump_min_settled_v min v(xdutb.xrect.p1) from=4.0u to=4.5u

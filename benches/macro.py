@@ -181,13 +181,24 @@ RPINR   PINR TRST 1k
 """
 
 
+def control(*lines):
+    """A deck's control block and its end; every run keeps one ngspice thread."""
+    return "\n".join([".control", "set num_threads=1", *lines, ".endc", ".end"]) + "\n"
+
+
+def recorded(analysis, signals, record, temp=None):
+    """Save SIGNALS, run ANALYSIS (at TEMP if given) and write them to RECORD.txt."""
+    names = " ".join(f"v({signal})" for signal in signals)
+    option = [f"option temp={temp:g}"] if temp is not None else []
+    return f".save {names}\n" + control(*option, analysis, f"wrdata {record}.txt {names}")
+
+
 def trim_deck(run, ramps=(RAMP,)):
     """The 27 C trim as a deck of its own."""
-    lines = ["set num_threads=1", "option temp=27", f"tran 20n {TRIM_STOP} uic"]
+    lines = ["option temp=27", f"tran 20n {TRIM_STOP} uic"]
     for pin in ("trim3", "trim2", "trim1", "trim0", "done", "range"):
         lines.append(f"meas tran {pin} find v({pin}) at={TRIM_READ}")
-    control = "\n".join(lines)
-    return f"* trim at 27 C, VOUT forced to 1.20 V\n{trim_circuit(run, ramps)}\n.control\n{control}\n.endc\n.end\n"
+    return f"* trim at 27 C, VOUT forced to 1.20 V\n{trim_circuit(run, ramps)}\n{control(*lines)}"
 
 
 def trim(run, ramps=(RAMP,)):

@@ -11,15 +11,7 @@ import measure
 def ramp_deck(run, code):
     return f"""* threshold ramps at {run.temp:g} C, code {code} then code {macro.UNTRIMMED_CODE}
 {macro.trim_circuit(run, strapped=1, code=code, switch=macro.RAMP_SWITCH, untrimmed=macro.untrimmed_window(code))}
-.save v(VOUT) v(WAKE)
-.control
-set num_threads=1
-option temp={run.temp:g}
-tran 20n {macro.RAMP[-1][0]:g} uic
-wrdata ramp.txt v(VOUT) v(WAKE)
-.endc
-.end
-"""
+{macro.recorded(f"tran 20n {macro.RAMP[-1][0]:g} uic", ["VOUT", "WAKE"], "ramp", temp=run.temp)}"""
 
 
 def window(waves, start, stop):

@@ -82,7 +82,6 @@ RFORCE FORCE VOUT 1k
 RICMP  ICMP  0  1meg
 RILIM  ILIM  0  1meg
 .control
-set num_threads=1
 tran 10p {stop} 0 20p
 meas tran irect avg i(vmeas) from={stop - window} to={stop}
 meas tran ilast avg i(vmeas) from={stop - 2 * window} to={stop - window}

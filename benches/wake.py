@@ -26,14 +26,7 @@ def burst_deck(run, code, dbm, stop, preset):
 {macro.macro_environment()}
 {macro.straps(code)}
 {start}
-.save v(VOUT) v(WAKE) v(xdut.ready) v(xdut.vref) v(xdut.vb)
-.control
-set num_threads=1
-tran 0.1n {stop} 0 0.05n uic
-wrdata burst.txt v(VOUT) v(WAKE) v(xdut.ready) v(xdut.vref) v(xdut.vb)
-.endc
-.end
-"""
+{macro.recorded(f"tran 0.1n {stop} 0 0.05n uic", ["VOUT", "WAKE", "xdut.ready", "xdut.vref", "xdut.vb"], "burst")}"""
 
 
 def main():

@@ -287,7 +287,7 @@ fewer corners.
 | trim | command | trim at 27 C, then threshold ramps at 0, 27 and 70 C across the trimmed window and the untrimmed threshold that the found code implies, with 20 mismatch samples at tt |
 | benefit | deck | rect, replica, follower and iref at -15 dBm into 1.20 V, follower driving or grounded |
 | limit | deck | whole macro at 0 dBm from zero state |
-| limstep | deck | whole macro settled at -10 dBm into 2 uA, then stepped to 0 dBm |
+| limstep | deck | whole macro settled at -10 dBm into 2 uA, then stepped to 0 dBm, judged only with READY high |
 | limdc | deck | the limiter's DC points with VOUT forced |
 | iq | deck | own current at 1.20 V with RF off, approached from below and above |
 | stab | deck | loop gain of the follower and of the limiter's regulating loop |
