@@ -37,9 +37,4 @@ XC3   P3   RF     sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
 XRG   VB   G1  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=6.7
 XCG   G1   VSS    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
 
-* ---- start-up bias of the shunt gate ---------------------------------------------
-* About 1 Mohm from S1 lifts G1 while the follower is still unpowered. Settled, the
-* follower sinks its 0.1 to 0.3 uA through RG and VB keeps G1.
-XRSU  S1   G1  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=137
-
 .ends rect
