@@ -37,12 +37,4 @@ XC3   P3   RF     sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
 XRG   VB   G1  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=6.7
 XCG   G1   VSS    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
 
-* ---- gate pump ---------------------------------------------------------------------
-* A doubler from P1 charges G1 on the first RF cycles, before VOUT powers the follower.
-* XDC holds G1 near a threshold at the 0 dBm pump current and draws about 10 nA at VB.
-XCP   P1   NP     sky130_fd_pr__cap_mim_m3_1  w=10  l=10
-XDP1  VSS  VSS  NP   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XDP2  NP   NP   G1   VSS  sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XDC   G1   G1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2  l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
-
 .ends rect
