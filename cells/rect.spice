@@ -35,14 +35,6 @@ XC3   P3   RF     sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
 * is 0.25 us at tt; CG against the shunt's own Cgs keeps the RF on G1 near 20 mV
 * at 0 dBm.
 XRG   VB   G1  VSS    sky130_fd_pr__res_xhigh_po   w=0.35  l=6.7
-XCG   G1   VSS    sky130_fd_pr__cap_mim_m3_1  w=8  l=8
-
-* ---- gate pump ---------------------------------------------------------------------
-* Native diodes conduct from the first RF cycles, so the doubler from P1 lifts G1 before
-* the envelope is up. XCG is cut to 0.13 pF so that the pump can charge it in time.
-XCP   P1   NP     sky130_fd_pr__cap_mim_m3_1  w=20  l=20
-XDP1  VSS  VSS  NP   VSS  sky130_fd_pr__nfet_03v3_nvt  w=10  l=0.6  nf=1  ad=2.9   as=2.9   pd=20.6  ps=20.6
-XDP2  NP   NP   G1   VSS  sky130_fd_pr__nfet_03v3_nvt  w=10  l=0.6  nf=1  ad=2.9   as=2.9   pd=20.6  ps=20.6
-XDC   G1   G1   VSS  VSS  sky130_fd_pr__nfet_01v8_lvt  w=2   l=0.15  nf=1  ad=0.58  as=0.58  pd=4.58  ps=4.58
+XCG   G1   VSS    sky130_fd_pr__cap_mim_m3_1  w=15.66  l=15.66
 
 .ends rect
