@@ -18,6 +18,9 @@ STALL = [(0, 0), (0.8e-6, 1.10), (1.0e-6, 1.10), (3.0e-6, 0.40), (3.8e-6, 1.12),
 # while the reference is still settling
 START_STALL = [(0, 0), (2.0e-6, 1.0), (5.0e-6, 1.0)]
 
+# VREF's settled level is read over the end of the third burst
+SETTLED_WINDOW = 0.3e-6
+
 # three -10 dBm bursts, the gaps leaving VOUT near 0.9 V and then near 0.3 V
 BURSTS = {"ton": 0.1e-6, "toff": 2.6e-6, "ton2": 3.2e-6, "toff2": 5.0e-6, "ton3": 7.0e-6, "toff3": 8.8e-6}
 
@@ -33,23 +36,35 @@ def bursts_deck(run, code):
     timing = " ".join(f"{name}={time:g}" for name, time in BURSTS.items())
     return f"""* three -10 dBm bursts on the macro at trim code {code}
 {run.includes(macro.ROOT / "benches/rfsource.spice", run.kit_inverter())}
-{macro.macro_environment(source=f"dbm=-10 {timing}")}
+{macro.macro_environment(source=f"rfsource dbm=-10 {timing}")}
 {macro.straps(code)}
-{macro.recorded(f"tran 0.1n {BURSTS['toff3']:g} 0 0.05n uic", ["VOUT", "WAKE"], "bursts")}"""
+{macro.recorded(f"tran 0.1n {BURSTS['toff3']:g} 0 0.05n uic", ["VOUT", "WAKE", "xdut.ready", "xdut.vref"], "bursts")}"""
 
 
-def false_wakes(path):
+def false_wakes(path, names=("vout", "wake")):
     """Rising WAKE edges at a VOUT below the trimmed window."""
-    waves = measure.read_wrdata(path, ["vout", "wake"])
+    waves = measure.read_wrdata(path, list(names))
     rises, _ = measure.logic_edges(waves["time"], waves["wake"], waves["vout"])
     levels = [float(measure.np.interp(time, waves["time"], waves["vout"])) for time in rises]
     early = int(measure.logic_high(waves["wake"][:1], waves["vout"][:1])[0])
     return early + sum(level < WINDOW_FLOOR for level in levels), max(waves["vout"])
 
 
+def vref_figures(waves):
+    """VREF against its level at the end of the last burst: the peak, and the worst READY rise."""
+    time = waves["time"]
+    settled = measure.settled(time, waves["vref"], time[-1] - SETTLED_WINDOW, time[-1])
+    rises = measure.logic_edges(time, waves["ready"], waves["vout"])[0]
+    if not rises:
+        raise measure.MeasureError("READY never rises in the bursts")
+    return {"vref_settled_v": settled,
+            "vref_peak_pct": measure.vref_peak(time, waves["vref"], settled),
+            "vref_ready_err_pct": measure.vref_errors(time, waves["vref"], settled, rises)}
+
+
 def main():
     run = macro.Run()
-    code, _ = macro.trim(run, ramps=(STALL, START_STALL))
+    code, _, _ = macro.trim(run, ramps=(STALL, START_STALL))
     print(f"code = {code}")
     for ramp, name in enumerate(("stall", "start_stall")):
         run.simulate(name, forced_deck(run, code, ramp, name))
@@ -58,10 +73,13 @@ def main():
         print(f"false_wakes = {count}")
 
     run.simulate("bursts", bursts_deck(run, code), minutes=15)
-    count, _ = false_wakes(run.folder / "bursts.txt")
-    waves = measure.read_wrdata(run.folder / "bursts.txt", ["vout", "wake"])
+    columns = ("vout", "wake", "ready", "vref")
+    count, _ = false_wakes(run.folder / "bursts.txt", columns)
+    waves = measure.read_wrdata(run.folder / "bursts.txt", list(columns))
     for name in ("ton2", "ton3"):
         print(f"vout_at_{name}_v = {measure.np.interp(BURSTS[name], waves['time'], waves['vout']):.4f}")
+    for name, value in vref_figures(waves).items():
+        print(f"{name} = {value:.3f}")
     print(f"false_wakes = {count}")
 
 

@@ -78,11 +78,11 @@ class Run:
 
 # ---- bench environment ---------------------------------------------------------
 
-def macro_environment(load="2u", source="dbm={dbm} ton={ton} toff={toff}"):
+def macro_environment(load="2u", source="rfsource dbm={dbm} ton={ton} toff={toff}", pins="RF 0"):
     """The whole macro with its RF source, the 2 uA load with compliance and WAKE's gate load."""
     return f"""
 XDUT   RF VOUT WAKE TRIM3 TRIM2 TRIM1 TRIM0 TRST 0 intwake
-XSRC   RF 0 rfsource {source}
+XSRC   {pins} {source}
 BLOAD  VOUT 0 I = {{{load}*tanh(v(VOUT)/0.05)}}
 XWINV  WAKE 0 0 VOUT VOUT WAKEB sky130_fd_sc_hd__inv_1
 CWAKE  WAKE 0 20f
@@ -101,6 +101,9 @@ def straps(code):
 
 # ---- trim ----------------------------------------------------------------------
 
+TRIM_LEVEL = 1.20
+SENSE_GAIN = 20
+TRIM_START = 5e-6
 TRIM_STOP = 52e-6
 TRIM_READ = 51e-6
 
@@ -140,7 +143,8 @@ def pwl_value(volts):
 def trim_circuit(run, ramps=(RAMP,), strapped=0, code=0, switch=1.0, untrimmed=(1.12, 1.28), ramp=0):
     """The macro with VOUT forced through 1 kohm and the trim logic as tester.
 
-    With strapped = 0 the pins go to the tester and VOUT is held at 1.20 V.
+    With strapped = 0 the pins go to the tester and VOUT is held at 1.20 V,
+    sensed at the pin.
     With strapped = 1 the pins take the fuse straps of code, VOUT follows the
     ramp numbered by the parameter ramp, and at the time switch the code moves
     to UNTRIMMED_CODE under a 2 us TRST pulse. The trim and the ramps run as two
@@ -167,9 +171,11 @@ CWAKEB  WAKEB 0 2f
 
 * tester
 * The search starts at 5 us, once READY is up from the forced start.
-XTESTER WAKE TEST3 TEST2 TEST1 TEST0 TESTR DONE RANGE FORCE 0 sartester tstart=5u
+XTESTER WAKE TEST3 TEST2 TEST1 TEST0 TESTR DONE RANGE FORCE 0 sartester tstart={TRIM_START * 1e6:g}u
 {sources}
-BFORCE  FORCE 0 V = strapped > 0.5 ? {chosen} : 1.2
+* Force and sense: during the trim the tester senses VOUT at the pin and corrects
+* its force for the drop in its 1 kohm, within a compliance of 0.5 V.
+BFORCE  FORCE 0 V = strapped > 0.5 ? {chosen} : {TRIM_LEVEL} + min(max({SENSE_GAIN}*({TRIM_LEVEL} - v(VOUT)), -0.5), 0.5)
 RFORCE  FORCE VOUT 1k
 {pins}
 BPINR   PINR 0 V = strapped > 0.5 ? (time > tswitch ? (time < tswitch + 2e-6 ? v(VOUT) : 0) : 0) : v(TESTR)
@@ -186,11 +192,15 @@ def control(*lines):
     return "\n".join([".control", "set num_threads=1", *lines, ".endc", ".end"]) + "\n"
 
 
-def recorded(analysis, signals, record, temp=None):
-    """Save SIGNALS, run ANALYSIS (at TEMP if given) and write them to RECORD.txt."""
+def recorded(analysis, signals, record, temp=None, stop=None):
+    """Save SIGNALS, run ANALYSIS (at TEMP if given, ending early once node STOP is high) and write them to RECORD.txt."""
     names = " ".join(f"v({signal})" for signal in signals)
     option = [f"option temp={temp:g}"] if temp is not None else []
-    return f".save {names}\n" + control(*option, analysis, f"wrdata {record}.txt {names}")
+    saved = names
+    if stop:
+        option.append(f"stop when v({stop}) > 0.5")
+        saved += f" v({stop})"
+    return f".save {saved}\n" + control(*option, analysis, f"wrdata {record}.txt {names}")
 
 
 def trim_deck(run, ramps=(RAMP,)):
@@ -198,17 +208,20 @@ def trim_deck(run, ramps=(RAMP,)):
     lines = ["option temp=27", f"tran 20n {TRIM_STOP} uic"]
     for pin in ("trim3", "trim2", "trim1", "trim0", "done", "range"):
         lines.append(f"meas tran {pin} find v({pin}) at={TRIM_READ}")
+    lines.append(f"meas tran vout_trim avg v(vout) from={TRIM_START:g} to={TRIM_READ:g}")
     return f"* trim at 27 C, VOUT forced to 1.20 V\n{trim_circuit(run, ramps)}\n{control(*lines)}"
 
 
 def trim(run, ramps=(RAMP,)):
-    """(code, range flag) that the trim logic finds at 27 C; a trim that never finished fails."""
+    """(code, range flag, VOUT at the pin averaged over the search) of the 27 C trim.
+
+    A trim that never finished fails."""
     import measure
 
     run.link_tester()
     text = run.simulate("trim", trim_deck(run, ramps), minutes=10)
-    pins = measure.read_printed(text, ["trim3", "trim2", "trim1", "trim0", "done", "range"])
+    pins = measure.read_printed(text, ["trim3", "trim2", "trim1", "trim0", "done", "range", "vout_trim"])
     if pins["done"] < 0.6:
         raise BenchError("the trim logic never raised done")
     code = measure.code_from_pins([pins[f"trim{bit}"] for bit in (3, 2, 1, 0)], 1.2)
-    return code, int(pins["range"] > 0.6)
+    return code, int(pins["range"] > 0.6), pins["vout_trim"]

@@ -167,3 +167,59 @@ def code_from_pins(levels, high):
             raise MeasureError(f"a trim pin sits at {level:.3f} V, which is no logic level of {high:g} V")
         code = 2 * code + int(level > 0.5 * high)
     return code
+
+
+# ---- wake fall -----------------------------------------------------------------
+
+def wake_fall(time, vout, wake, gate, floor):
+    """Figures of WAKE's fall after the burst ends, at GATE's falling 50% point.
+
+    wake_fall_vout_v is VOUT at the first falling WAKE edge after the burst ends.
+    If WAKE has not fallen, it is VOUT at the end of the record, which must then
+    have reached floor, so that the figure shows how far VOUT fell with WAKE high.
+    """
+    offs = crossings(time, gate, 0.5, "fall")
+    if not offs:
+        raise MeasureError("the burst never ends")
+    t_off = offs[0]
+    if not logic_high([np.interp(t_off, time, wake)], [np.interp(t_off, time, vout)])[0]:
+        raise MeasureError("WAKE is low when the burst ends")
+    falls = [t for t in logic_edges(time, wake, vout)[1] if t > t_off]
+    if falls:
+        t_fall = falls[0]
+    elif vout[-1] <= floor:
+        t_fall = time[-1]
+    else:
+        raise MeasureError(f"the record ends with WAKE high and VOUT at {vout[-1]:.3f} V, above {floor:g} V")
+    return {"t_off_us": t_off * 1e6, "wake_fell": int(bool(falls)), "t_fall_us": t_fall * 1e6,
+            "wake_fall_vout_v": float(np.interp(t_fall, time, vout))}
+
+
+def fall_delay(time, vout, t_off, t_fall, threshold):
+    """Time (us) from VOUT falling through threshold after t_off to WAKE's fall at t_fall.
+
+    Negative when WAKE falls before VOUT reaches the threshold.
+    """
+    passes = [t for t in crossings(time, vout, threshold, "fall") if t > t_off]
+    if not passes:
+        raise MeasureError(f"VOUT never falls through {threshold:.4f} V after the burst ends")
+    return (t_fall - passes[0]) * 1e6
+
+
+# ---- reference tracking --------------------------------------------------------
+
+def vref_errors(time, vref, settled, moments):
+    """Largest |VREF - settled| in percent of settled at the given moments."""
+    if not settled > 0:
+        raise MeasureError(f"settled VREF of {settled:g} V is no reference level")
+    if not len(moments):
+        raise MeasureError("no moment to read VREF at")
+    errors = [abs(float(np.interp(t, time, vref)) - settled) for t in moments]
+    return 100 * max(errors) / settled
+
+
+def vref_peak(time, vref, settled):
+    """Largest excursion of VREF above settled over the record, in percent of settled."""
+    if not settled > 0:
+        raise MeasureError(f"settled VREF of {settled:g} V is no reference level")
+    return 100 * max(float(np.max(vref)) - settled, 0.0) / settled

@@ -14,13 +14,25 @@ VENV  ENV  VSS  pwl(0 0 {ton - 5n} 0 {ton + 5n} 1 {toff - 5n} 1 {toff + 5n} 0
 +                    {ton3 - 5n} 0 {ton3 + 5n} 1 {toff3 - 5n} 1 {toff3 + 5n} 0)
 VAMP  AMP  VSS  pwl(0 {vpeak} {tstep - 5n} {vpeak} {tstep + 5n} {vpeak2})
 BGEN  GEN  VSS  V = v(AMP)*v(ENV)*sin(2*pi*433e6*time)
-RSRC  GEN  N1   50
+XMATCH GEN  RF  VSS  lmatch
+
+.ends rfsource
+
+* ---- gated burst ---------------------------------------------------------------
+* The envelope is the bench's GATE node (0 to 1), so a bench can end the burst on
+* an event of the macro, such as WAKE having been high for a set time.
+.subckt rfgated RF GATE VSS params: dbm=-10
+.param vpeak = {0.2*pow(10, (dbm + 10)/20)}
+BGEN  GEN  VSS  V = vpeak*v(GATE)*sin(2*pi*433e6*time)
+XMATCH GEN  RF  VSS  lmatch
+.ends rfgated
 
 * ---- L-match ---------------------------------------------------------------------
 * Tuned once at tt, -15 dBm, VOUT held at 1.20 V, by benches/tune_match.py, and never
 * retuned. The series coil has Q = 30 at 433 MHz.
+.subckt lmatch GEN RF VSS
+RSRC  GEN  N1   50
 LSER  N1   N2   330n
 RSER  N2   RF   29.93
 CSH   RF   VSS  271f
-
-.ends rfsource
+.ends lmatch

@@ -35,7 +35,7 @@ def thresholds(path):
 
 def main():
     run = macro.Run()
-    code, range_error = macro.trim(run)
+    code, range_error, vout_trim = macro.trim(run)
     run.simulate("ramp", ramp_deck(run, code), minutes=10)
     rise, fall, untrimmed = thresholds(run.folder / "ramp.txt")
 
@@ -45,6 +45,7 @@ def main():
     print(f"vth_fall_v = {fall:.5f}")
     print(f"hyst_mv = {(rise - fall) * 1e3:.2f}")
     print(f"vth_untrimmed_v = {untrimmed:.5f}")
+    print(f"vout_trim_v = {vout_trim:.5f}")
 
 
 if __name__ == "__main__":

@@ -40,7 +40,7 @@ def main():
     stop = float(args.stop.replace("u", "e-6"))
 
     run = macro.Run()
-    code, range_error = macro.trim(run)
+    code, range_error, _ = macro.trim(run)
     run.simulate("burst", burst_deck(run, code, args.dbm, stop, args.preset), minutes=15)
     waves = measure.read_wrdata(run.folder / "burst.txt", ["vout", "wake", "ready", "vref", "vb"])
     figures = measure.wake_figures(waves["time"], waves["vout"], waves["wake"], TON, settle_window=0.5e-6)
@@ -52,6 +52,8 @@ def main():
                                                     ready + HOLD_AFTER_READY[1])
         end = waves["time"][-1]
         figures["vref_v"] = measure.settled(waves["time"], waves["vref"], end - 0.5e-6, end)
+        figures["vref_peak_pct"] = measure.vref_peak(waves["time"], waves["vref"], figures["vref_v"])
+        figures["vref_ready_err_pct"] = measure.vref_errors(waves["time"], waves["vref"], figures["vref_v"], [ready])
         figures["vb_v"] = measure.settled(waves["time"], waves["vb"], end - 0.5e-6, end)
 
     print(f"preset_vout_v = {args.preset:g}")

@@ -44,3 +44,23 @@ def test_wake_high_from_the_start_counts(tmp_path):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         bursts.false_wakes(tmp_path / "none.txt")
+
+
+def test_vref_figures_against_the_last_burst():
+    time = np.linspace(0, 9e-6, 9001)
+    vout = np.full_like(time, 1.4)
+    ready = np.where((time > 1e-6) & (time < 3e-6) | (time > 5e-6), vout, 0.0)
+    vref = np.full_like(time, 0.70)
+    vref[(time > 0.99e-6) & (time < 1.01e-6)] = 0.77
+    vref[(time > 4.99e-6) & (time < 5.01e-6)] = 0.735
+    figures = bursts.vref_figures({"time": time, "vout": vout, "ready": ready, "vref": vref})
+    assert figures["vref_settled_v"] == pytest.approx(0.70)
+    assert figures["vref_ready_err_pct"] == pytest.approx(10.0, abs=0.2)
+    assert figures["vref_peak_pct"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_vref_figures_without_ready_fails():
+    time = np.linspace(0, 9e-6, 100)
+    flat = np.full_like(time, 0.7)
+    with pytest.raises(measure.MeasureError, match="READY"):
+        bursts.vref_figures({"time": time, "vout": flat * 2, "ready": 0 * flat, "vref": flat})

@@ -180,3 +180,89 @@ def test_printed_values(tmp_path):
         measure.read_printed(text, ["trim3", "trim1"])
     with pytest.raises(measure.MeasureError):
         measure.read_printed("trim3 = failed\n", ["trim3"])
+
+
+# ---- wake fall -----------------------------------------------------------------
+
+def decay(t_fall_vout=None, t_off=2.0e-6, slope=0.7e6, floor=0.6):
+    """VOUT up to 1.5 V by 1 us, burst ending at t_off, then a decay; WAKE high from 0.9 us."""
+    time = np.linspace(0, 5e-6, 5001)
+    vout = np.where(time < 1e-6, 1.5 * time / 1e-6, 1.5)
+    vout = np.where(time > t_off, np.maximum(1.5 - slope * (time - t_off), floor), vout)
+    gate = np.where(time < t_off, 1.0, 0.0)
+    high = time > 0.9e-6
+    if t_fall_vout is not None:
+        high &= ~((time > t_off) & (vout < t_fall_vout))
+    wake = np.where(high, vout, 0.0)
+    return time, vout, wake, gate
+
+
+def test_wake_fall_known_level():
+    time, vout, wake, gate = decay(t_fall_vout=1.05)
+    figures = measure.wake_fall(time, vout, wake, gate, floor=0.7)
+    assert figures["t_off_us"] == pytest.approx(2.0, abs=0.002)
+    assert figures["wake_fell"] == 1
+    assert figures["wake_fall_vout_v"] == pytest.approx(1.05, abs=0.002)
+    assert figures["t_fall_us"] == pytest.approx(2.0 + 0.45 / 0.7, abs=0.002)
+
+
+def test_wake_fall_ignores_edges_before_the_burst_ends():
+    time, vout, wake, gate = decay(t_fall_vout=1.05)
+    wake = np.where((time > 1.2e-6) & (time < 1.3e-6), 0.0, wake)
+    assert measure.wake_fall(time, vout, wake, gate, floor=0.7)["wake_fall_vout_v"] == pytest.approx(1.05, abs=0.002)
+
+
+def test_wake_that_never_falls_reports_the_end_of_the_record():
+    time, vout, wake, gate = decay(floor=0.65)
+    figures = measure.wake_fall(time, vout, wake, gate, floor=0.7)
+    assert figures["wake_fell"] == 0
+    assert figures["wake_fall_vout_v"] == pytest.approx(0.65, abs=0.002)
+
+
+def test_wake_fall_record_cut_short_fails():
+    time, vout, wake, gate = decay(floor=0.9)
+    with pytest.raises(measure.MeasureError, match="above"):
+        measure.wake_fall(time, vout, wake, gate, floor=0.7)
+
+
+def test_wake_fall_without_burst_end_or_wake_fails():
+    time, vout, wake, gate = decay(t_fall_vout=1.05)
+    with pytest.raises(measure.MeasureError, match="never ends"):
+        measure.wake_fall(time, vout, wake, np.ones_like(gate), floor=0.7)
+    with pytest.raises(measure.MeasureError, match="low when"):
+        measure.wake_fall(time, vout, np.zeros_like(wake), gate, floor=0.7)
+
+
+def test_fall_delay_sign_and_size():
+    time, vout, _, _ = decay()
+    t_cross = 2.0e-6 + (1.5 - 1.11) / 0.7e6
+    assert measure.fall_delay(time, vout, 2.0e-6, t_cross + 0.1e-6, 1.11) == pytest.approx(0.1, abs=0.002)
+    assert measure.fall_delay(time, vout, 2.0e-6, t_cross - 0.1e-6, 1.11) == pytest.approx(-0.1, abs=0.002)
+    with pytest.raises(measure.MeasureError):
+        measure.fall_delay(time, vout, 2.0e-6, 4e-6, 0.5)
+
+
+# ---- reference tracking --------------------------------------------------------
+
+def test_vref_error_takes_the_worst_moment_in_either_order():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    vref = np.array([0.0, 0.72, 0.66, 0.70])
+    assert measure.vref_errors(time, vref, 0.70, [1.0, 2.0]) == pytest.approx(100 * 0.04 / 0.70)
+    assert measure.vref_errors(time, vref, 0.70, [2.0, 1.0]) == pytest.approx(100 * 0.04 / 0.70)
+    assert measure.vref_errors(time, vref, 0.70, [1.0]) == pytest.approx(100 * 0.02 / 0.70)
+
+
+def test_vref_peak_is_above_the_settled_level_only():
+    time = np.linspace(0, 1, 5)
+    assert measure.vref_peak(time, np.array([0.0, 0.9, 0.7, 0.7, 0.7]), 0.70) == pytest.approx(100 * 0.2 / 0.7)
+    assert measure.vref_peak(time, np.array([0.0, 0.5, 0.6, 0.7, 0.7]), 0.70) == 0.0
+
+
+def test_vref_without_level_or_moment_fails():
+    time = np.linspace(0, 1, 5)
+    with pytest.raises(measure.MeasureError):
+        measure.vref_errors(time, time, 0.0, [0.5])
+    with pytest.raises(measure.MeasureError):
+        measure.vref_errors(time, time, 0.7, [])
+    with pytest.raises(measure.MeasureError):
+        measure.vref_peak(time, time, math.nan)
