@@ -135,6 +135,14 @@ XM30AP C0 TRIM3 TAP VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 XM30BN C1 TRIM3 TAP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM30BP C1 S3B TAP VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* ---- tap lead ---------------------------------------------------------------------
+* The comparator's input pair loads TAP with some 60 fF, which against the string's
+* 1.5 Mohm made the tap lag a 0.7 V/us decay by about 0.12 us. XCFF from VOUT
+* cancels that load and leads by about 30 ns, a little of the comparator's own delay
+* on the fall. A larger lead would let a fast rise that stalls below the window
+* push the tap over VREF.
+XCFF VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
+
 * ---- wire loads -----------------------------------------------------------------
 * wire load
 CW1 TAP VSS 3f

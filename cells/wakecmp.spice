@@ -10,9 +10,11 @@ XMB  ICMP ICMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29
 * The pair's 8 um2 each puts its offset near 2 mV (1 sigma, from the kit's Avt).
 * The lvt pfet load has twice that Avt, so each load device drops about 45 mV on
 * its own 2 Mohm, which cuts its share of the input offset about threefold at
-* the cost of a slower mirror pole. XMT is twice XMB, because at small overdrive
-* the decision waits on PA slewing on the tail current, most of all at ss_cold.
-XMT  TL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the cost of a slower mirror pole. XMT is four times XMB, because on a slow input
+* the decision waits on PA slewing on a current that grows with the overdrive. At
+* twice XMB WAKE fell 0.12 to 0.18 us after the tap crossed VREF on a 0.7 V/us
+* decay, which is 0.1 V of VOUT.
+XMT  TL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1  PD   INP  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2  PA   INM  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRL3 VOUT SL3  VSS       sky130_fd_pr__res_xhigh_po  w=0.35 l=271
@@ -21,8 +23,9 @@ XM3  PD   PD   SL3 SL3  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.5
 XM4  PA   PD   SL4 SL4  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- gain stage -----------------------------------------------------------------
-* XM5 is small and bare to keep PA light; its offset is divided by the preamp's gain.
-XM5  SO   PA   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1    ad=0.24 as=0.24 pd=2.52 ps=2.52
+* XM5 is small and bare to keep PA light, since PA swings about half of VOUT on
+* each decision; its offset is divided by the preamp's gain.
+XM5  SO   PA   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
 XM6  SO   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- current-starved inverter ---------------------------------------------------
