@@ -20,7 +20,9 @@ XMP3 VREF PG   SP3 SP3  sky130_fd_pr__pfet_01v8_lvt w=8    l=2   ad=2.32 as=2.32
 * 3.4 times over through the PTAT current, which sets their 16 and 64 um2. MN1
 * is long rather than MN2 wide, because more gate on NB slows the start-up past
 * its budget at ss_cold. R1 is 0.7 um wide to keep its mismatch below MN1's.
-XMN2 PG   NB   NS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16   l=4   ad=4.64 as=4.64 pd=32.58 ps=32.58
+* MN2 has two fingers with PG on the shared middle drain, which halves the
+* junction that PG, moving with VOUT, has to charge.
+XMN2 PG   NB   NS  VSS  sky130_fd_pr__nfet_01v8_lvt w=16   l=4   nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
 XR1  NS   VSS  VSS      sky130_fd_pr__res_xhigh_po  w=0.7  l=200
 XMN1 NB   NB   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=8   ad=0.58 as=0.58 pd=4.58  ps=4.58
 
@@ -46,20 +48,38 @@ XRS6 VOUT SP6  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=1780
 XMP6 ILIM PG   SP6 SP6  sky130_fd_pr__pfet_01v8_lvt w=0.46 l=1   ad=0.13 as=0.13 pd=1.62  ps=1.62
 
 * ---- start-up -------------------------------------------------------------------
-* From all nodes discharged, CK holds SX near 0.8*VOUT on any ramp and the
-* off-biased XMU keeps it there with pA. MS then pulls PG down, and XMSP with
-* XMSB charges NB straight from VOUT, because on the mirror current alone MN2's
-* gate would take over 1 us. MD drains SX once NB nears its final level, which
-* opens both paths. At 10 um MD let go at 40% of the core current on a slow ramp
-* at ff_hot, and VREF then lagged by 1 us, long enough for a false WAKE at a
-* stall below the threshold. At 1 um the core overshot after a step and took
-* 1.35 us to settle at ss_cold, so MD is 5 um.
-XMS  PG   SX  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMD  SX   NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=5    l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* From all nodes discharged, CKY and CK hold SY and SX near 0.8*VOUT on any ramp,
+* and the off-biased XMUY and XMU keep them there with pA. Two paths start the
+* core, and each stops on its own once the core conducts:
+* - MS pulls PG down, which charges the 0.4 pF of mirror gate that MN2 alone would
+*   take over 1 us to pull. MDY, 80 times MN1's W/L, drains SY as soon as MN1
+*   carries a few percent of its final current, so the mirror is not held at its
+*   full (VOUT - VSG)/RS while NB charges. With MS held until NB neared its final
+*   level, the core ran at 1.8 times its current and VREF overshot to 0.96 V.
+* - XMSP (gate on VSS) with the follower XMSB charges NB, the 0.5 pF of MN1 and
+*   MN2 gate, from VOUT. MD has MN1's length and half its width, so it drains SX
+*   when MN1's current reaches about twice CK's charging current, near half the
+*   final current on a 1.5 V/us rise and less on slower ones: NB is brought up
+*   to a floor below its final level and the loop settles the rest from below.
+*   XMSP no longer takes PG, so this path does not push the mirror.
+XMS  PG   SY  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDY SY   NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
+XMUY SY   VOUT VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCKY VOUT SY  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMD  SX   NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=8   ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMU  SX   VOUT VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMSP SQ   PG  VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP SQ   VSS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB SQ   SX  NB   VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCK  VOUT SX  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+
+* ---- tracking of VOUT edges -------------------------------------------------------
+* PG and the sources move with VOUT, and the charge of every capacitance from them to
+* a still node (MN2's drain junction and overlap, the output drains) comes out of
+* MN2's current, so on a falling VOUT the mirror ran about 9% low and VREF read
+* 31 mV under its static value at 1.08 V on a 0.7 V/us fall. CC from VOUT onto NS
+* draws the same charge through MN2's channel, which puts it back in the mirror;
+* the loop leaves a residue of about 1/ln(K). It works the same way on a rise.
+XCC  NS   VOUT sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
 
 * ---- wire loads -----------------------------------------------------------------
 * wire load
