@@ -69,6 +69,7 @@ XLTF  lim_tf  0       cstore
 * full copy sometimes settled with its VOUT pin near -1 V, where the loop is dead,
 * and a guess of 1.8 V still failed at tt.
 .nodeset v(lim_el)=1.75 v(lim_pl)=1.75 v(lim_ef)=1.75 v(lim_pf)=1.75
+.nodeset v(lim_vl)=0.7 v(lim_vf)=0.7 v(xlil.nb)=0.46 v(xlif.nb)=0.46 v(xlil.sx)=0 v(xlif.sx)=0 v(xlil.sy)=0 v(xlif.sy)=0
 * ---- end limiter loop ---------------------------------------------------------
 
 .control

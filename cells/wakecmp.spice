@@ -23,10 +23,14 @@ XM3  PD   PD   SL3 SL3  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.5
 XM4  PA   PD   SL4 SL4  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- gain stage -----------------------------------------------------------------
-* XM5 is small and bare to keep PA light, since PA swings about half of VOUT on
-* each decision; its offset is divided by the preamp's gain.
-XM5  SO   PA   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5  ad=0.12 as=0.12 pd=1.42 ps=1.42
-XM6  SO   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
+* XM5 is small and bare to keep PA light; its offset is divided by the preamp's gain.
+* XM6 is twice XMB, as XMT is four times XMB: each load device then carries the
+* current that XM5 is sized for at PA's balanced level, which holds the systematic
+* offset that pfet against nfet strength sets. The untrimmed threshold at fs is
+* 1.219 V against 1.209 V with XMT at twice XMB; with XMT doubled and XM6 not it
+* was 1.239 V, and with XM5 also at 0.42 by 0.5 um 1.281 V (code 3).
+XM5  SO   PA   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=0.84 l=1    ad=0.24 as=0.24 pd=2.52 ps=2.52
+XM6  SO   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- current-starved inverter ---------------------------------------------------
 * Both rails are limited to mirror currents, so SO resting mid-rail (VOUT held at
