@@ -7,10 +7,14 @@
 * About 170 nA a branch. Each pfet drops about 0.34 V on its own 1.95 Mohm, so a
 * 1 mV offset moves its branch current by only about 0.3%. The VREF branch
 * current reaches VREF in full through RA, which sets the 16 um2 of each pfet.
-* The bodies sit on their sources for headroom.
-XRS1 VOUT SP1  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=264
-XRS2 VOUT SP2  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=264
-XRS3 VOUT SP3  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=264
+* The bodies sit on their sources for headroom. The source resistors lie over an
+* n-well on VOUT, their substrate terminal, so that their capacitance moves with
+* VOUT: over the substrate, the output branches lagged the startup bench's 5 us
+* ramp, IREP was still 5% off 1.03 us after the ramp ended at ss_cold (ref_startup
+* over its 1 us), and ICMP's lag put READY, and t_wake at ss_cold, at 2.41 us.
+XRS1 VOUT SP1  VOUT      sky130_fd_pr__res_xhigh_po  w=0.35 l=264
+XRS2 VOUT SP2  VOUT      sky130_fd_pr__res_xhigh_po  w=0.35 l=264
+XRS3 VOUT SP3  VOUT      sky130_fd_pr__res_xhigh_po  w=0.35 l=264
 XMP1 PG   PG   SP1 SP1  sky130_fd_pr__pfet_01v8_lvt w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP2 NB   PG   SP2 SP2  sky130_fd_pr__pfet_01v8_lvt w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMP3 VREF PG   SP3 SP3  sky130_fd_pr__pfet_01v8_lvt w=8    l=2   ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -40,11 +44,11 @@ XQ1  VSS  VSS  QE       sky130_fd_pr__pnp_05v5_W0p68L0p68
 * ---- current outputs ------------------------------------------------------------
 * Degenerated like the core, at L = 1 um to keep PG light. Their mismatch does not
 * reach VREF. Nominal IREP and ICMP 50 nA, ILIM 30 nA.
-XRS4 VOUT SP4  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=1060
+XRS4 VOUT SP4  VOUT      sky130_fd_pr__res_xhigh_po  w=0.35 l=1060
 XMP4 IREP PG   SP4 SP4  sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1   ad=0.23 as=0.23 pd=2.14  ps=2.14
-XRS5 VOUT SP5  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=1060
+XRS5 VOUT SP5  VOUT      sky130_fd_pr__res_xhigh_po  w=0.35 l=1060
 XMP5 ICMP PG   SP5 SP5  sky130_fd_pr__pfet_01v8_lvt w=0.78 l=1   ad=0.23 as=0.23 pd=2.14  ps=2.14
-XRS6 VOUT SP6  VSS      sky130_fd_pr__res_xhigh_po  w=0.35 l=1780
+XRS6 VOUT SP6  VOUT      sky130_fd_pr__res_xhigh_po  w=0.35 l=1780
 XMP6 ILIM PG   SP6 SP6  sky130_fd_pr__pfet_01v8_lvt w=0.46 l=1   ad=0.13 as=0.13 pd=1.62  ps=1.62
 
 * ---- start-up -------------------------------------------------------------------
@@ -77,9 +81,13 @@ XCK  VOUT SX  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * a still node (MN2's drain junction and overlap, the output drains) comes out of
 * MN2's current, so on a falling VOUT the mirror ran about 9% low and VREF read
 * 31 mV under its static value at 1.08 V on a 0.7 V/us fall. CC from VOUT onto NS
-* draws the same charge through MN2's channel, which puts it back in the mirror;
-* the loop leaves a residue of about 1/ln(K). It works the same way on a rise.
-XCC  NS   VOUT sky130_fd_pr__cap_mim_m3_1 w=3.1 l=3.1
+* draws charge through MN2's channel, which puts it back in the mirror; the loop
+* leaves a residue of about 1/ln(K). It works the same way on a rise, where it
+* holds the core back. At about 20 fF it cancelled the fall in full, but VREF was
+* then 6% low at READY at ff_hot, and with VREF answering VOUT in the limiter's
+* loop the light clamp's phase margin at tt fell to 46 degrees. At about 10 fF it
+* cancels half, and the divider's lead carries the rest of the WAKE fall.
+XCC  NS   VOUT sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2
 
 * ---- wire loads -----------------------------------------------------------------
 * wire load

@@ -41,7 +41,7 @@ XM9  WK   SO   WN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.
 XM10 WN   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- ready timer ----------------------------------------------------------------
-* About ICMP/2 charges RD (24 fF) to VOUT/2 in some 0.5 us at the ss_cold current;
+* About ICMP/2 charges RD to VOUT/2 in some 0.6 us at the ss_cold current;
 * a slower reference only delays it. XMRL passes the timer current only once VREF
 * (INM) is above about 0.45 V at ff_hot, so the start-up overshoot of the
 * reference current cannot rush RD. It is a regular nfet, because an lvt one
@@ -50,7 +50,15 @@ XMR1 RL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7  ad=0.12 as=0.1
 XMRL RP   INM  RL  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMR2 RP   RP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3 RD   RP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCRD RD   VSS  sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* RD's capacitor is the gate of a regular nfet, whose capacitance rises once RD
+* passes its threshold. A high threshold (ss_cold) leaves less of it below the trip
+* point and a low one (ff_hot) more, which narrows the timer's spread over the
+* corners, where ICMP, VOUT/2 and the MIM corner all slow ss_cold. With a 3 um MIM
+* READY came at 0.92, 1.31 and 1.94 us at ff_hot, tt and ss_cold, and with this
+* device at 0.90, 1.19 and 1.61 us (wake bench). A 2 um device gave 2.10 us at
+* ss_cold with an earlier reference start-up, so a change of its size needs the wake
+* bench at every corner.
+XCRD VSS  RD   VSS VSS  sky130_fd_pr__nfet_01v8     w=1.85 l=1.85 ad=0.54 as=0.54 pd=4.28 ps=4.28
 
 * ---- ready reset ----------------------------------------------------------------
 * Needs no bias. PK holds the peak of VOUT (XMPK has its well on PK, so PK does
