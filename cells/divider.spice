@@ -137,14 +137,13 @@ XM30BP C1 S3B TAP VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 
 * ---- tap lead ---------------------------------------------------------------------
 * The comparator's input pair loads TAP with some 60 fF, which against the string's
-* 1.5 Mohm made the tap lag a 0.7 V/us decay by about 0.12 us. XCFF, about 280 fF
-* from VOUT, overcompensates that share, so the tap leads a falling VOUT and WAKE
-* falls about 50 mV of VOUT sooner than with 140 fF (1.055 against 1.008 V at tt in
-* the wakefall bench, with 20 fF in the reference's CC). The price is the same lead
-* after a rise: at a ramp that stalls near the window the tap reads high for some
-* 0.5 us while it settles on the string. A 100 fF share, close to exact
-* compensation, left WAKE falling at 0.89 V at ff_hot (with no CC).
-XCFF VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=11.6 l=11.6
+* 1.5 Mohm made the tap lag a 0.7 V/us decay by about 0.12 us. XCFF from VOUT
+* cancels that load and leads by about 30 ns, a little of the comparator's own delay
+* on the fall. At 280 fF the lead brought WAKE's fall forward by about 50 mV of VOUT,
+* but the trim at fs then ended at code 8 with a rising threshold of 1.218 V, where
+* code 6 gives 1.187 V; after a rise the tap also reads high for some 0.5 us while
+* it settles on the string, which lets a ramp that stalls near the window wake.
+XCFF VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * ---- wire loads -----------------------------------------------------------------
 * wire load

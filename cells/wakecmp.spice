@@ -50,15 +50,17 @@ XMR1 RL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=1.7  ad=0.12 as=0.1
 XMRL RP   INM  RL  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=2    ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMR2 RP   RP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMR3 RD   RP   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1   l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
-* RD's capacitor is the gate of a regular nfet, whose capacitance rises once RD
-* passes its threshold. A high threshold (ss_cold) leaves less of it below the trip
-* point and a low one (ff_hot) more, which narrows the timer's spread over the
+* RD's capacitor is mostly the gate of a regular nfet, whose capacitance rises once
+* RD passes its threshold. A high threshold (ss_cold) leaves less of it below the
+* trip point and a low one (ff_hot) more, which narrows the timer's spread over the
 * corners, where ICMP, VOUT/2 and the MIM corner all slow ss_cold. With a 3 um MIM
-* READY came at 0.92, 1.31 and 1.94 us at ff_hot, tt and ss_cold, and with this
-* device at 0.90, 1.19 and 1.61 us (wake bench). A 2 um device gave 2.10 us at
-* ss_cold with an earlier reference start-up, so a change of its size needs the wake
-* bench at every corner.
+* READY came at 0.92, 1.31 and 1.94 us at ff_hot, tt and ss_cold, and with the nfet
+* alone at 0.90, 1.19 and 1.61 us, with VREF 5.0% short of settled at READY at
+* ff_hot. XCRM adds a little fixed capacitance to move ff_hot later. A 2 um nfet
+* gave 2.10 us at ss_cold with an earlier reference start-up, so a change of these
+* sizes needs the wake bench at every corner.
 XCRD VSS  RD   VSS VSS  sky130_fd_pr__nfet_01v8     w=1.85 l=1.85 ad=0.54 as=0.54 pd=4.28 ps=4.28
+XCRM RD   VSS  sky130_fd_pr__cap_mim_m3_1 w=1.4 l=1.4
 
 * ---- ready reset ----------------------------------------------------------------
 * Needs no bias. PK holds the peak of VOUT (XMPK has its well on PK, so PK does
