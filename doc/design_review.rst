@@ -8,9 +8,12 @@ intwake design review
 The plan was read against the specification before design work, and the faults below were shown
 on worked cases. A second reading of the plan added the cases R2-1 and R2-2. The first cut was
 then measured at its corners and at the crossings of the ranges, and a third reading of the
-plan for the drawn core added the cases 11 to 17. Runs on the drawn core added 18 to 20. Each row gives the
-failing case, its severity, the fix in the design and the bench or run that covers it. Figures
-and their runs are in the datasheet (README, section 3).
+plan for the drawn core added the cases 11 to 17, and runs on the drawn core added M1 to M3.
+The design with its drawn core was then measured at its corners and outside them (the RF
+stopped after WAKE, short burst trains, sf, fs, ss at 70 C and ff at 0 C), and a reading of the
+plan for the model added the cases 18 to 25. Each row gives the failing case, its severity, the
+fix in the design and the bench or run that covers it. Figures and their runs are in the
+datasheet (README, section 3).
 
 2. Findings
 ===========
@@ -156,6 +159,62 @@ The findings are listed in order of severity.
      - Each is loaded by a copy of its bias diode in wakecmp and limiter.
      - benefit, startup, stab
    * - 18
+     - WAKE stays high far below the window after the RF stops: VREF falls with VOUT at about
+       0.17 V/V and the tap lags the string's RC, so WAKE fell at a VOUT of 0.83 V at tt and not
+       at all at ss_cold during a 3 us gap.
+     - blocks a clean WAKE in use
+     - A charge share of about 10 fF from VOUT onto the reference's NS node puts back half the
+       charge that the mirror's gate and sources take on an edge; a 140 fF lead across the
+       divider's upper string; a faster comparator fall. WAKE now falls at 0.980, 0.985 and 0.959 V at tt,
+       ss_cold and ff_hot, still short of 1.00 V (signoff/pending). More share cost VREF's
+       settling at READY and the limiter's phase margin, and a 280 fF lead broke the trim at fs.
+     - wakefall (wake_fall_vout, own row, every corner)
+   * - 19
+     - VREF overshoots on the RF start-up (0.89 V at tt, 0.96 V at ss_cold against 0.70 V) and
+       is 17% high at READY at tt.
+     - costs t_wake margin
+     - Two start-up paths that each stop once the core conducts: the mirror's gate is pulled
+       only until MN1 carries a few percent of its current, and NB is charged to a floor below
+       its final level. The source resistors lie over an n-well on VOUT, and the ready timer's
+       capacitor is mostly a gate. VREF's error at READY is now 0.7, 0.6 and 4.3% at tt, ss_cold and
+       ff_hot, and t_wake 1.301, 1.820 and 0.949 us. At ff_hot two short WAKE pulses remain on the bursts
+       bench's stalls (signoff/pending, false_wake_bursts).
+     - wake (vref_peak_pct, vref_ready_err_pct, vref_at_ready, own row), bursts, startup
+   * - 20
+     - The model's rate rules count normal operation as failures.
+     - wrong figures in a report
+     - Not built yet: the model waits (signoff/pending, model).
+     - the model's rate tests, not written yet
+   * - 21
+     - Thresholds fitted on the start-up ramp read the tap lag as 60 to 180 mV of threshold.
+     - wrong trim code from the model
+     - Not built yet: the model waits (signoff/pending, model).
+     - the Python trim's cross-check with the RTL, not written yet
+   * - 22
+     - A model with READY as one fitted delay and no VREF state cannot follow a reset and gives
+       WAKE at READY.
+     - blocks model_startup
+     - Not built yet: the model waits (signoff/pending, model_startup).
+     - model_startup, not built yet
+   * - 23
+     - The trim shares do not close: a code step of up to 16.5 mV plus 1.5 mV in the tester's
+       1 kohm against 17 mV.
+     - costs margin on vth_trimmed
+     - The trim bench's tester forces VOUT through its 1 kohm and senses it at the pin, so its
+       drop leaves the budget.
+     - trim (vout_trim_v), datasheet section 3.6
+   * - 24
+     - The datasheet does not say that the reference is a pnp sub-bandgap at 0.70 V instead of
+       the specification's nfet near 0.6 V, and says wrongly that the skew leaves out VEB.
+     - deviation undeclared
+     - The datasheet states the deviation, its measured reason and which corners move VEB.
+     - datasheet section 3.7
+   * - 25
+     - Nothing places the replica beside the rectifier, so their distance is not drawn.
+     - costs matching on real dies
+     - Not built yet: a core cell placing the three.
+     - LVS and DRC of that cell, not drawn yet
+   * - M1
      - With VOUT ramped from zero to 1.00 V and held, READY rises while VREF is still settling,
        and WAKE pulses for 0.2 to 0.5 us below the window at ff_hot. After a fall from 1.10 to
        0.40 V the timer keeps its charge, and READY rises early at ss_cold.
@@ -165,18 +224,19 @@ The findings are listed in order of severity.
        the peak-hold devices are 4 um wide.
      - bursts (stall_false_wakes, start_stall_false_wakes, false_wake_bursts), startup
        (ref_startup)
-   * - 19
+   * - M2
      - A 0.1 ns step ceiling moved the wake time at tt by 7% (1.526 against 1.426 us), so the
        RF benches cannot be made cheaper that way.
      - minor
      - The RF benches keep 0.05 ns, which is within 1% of 0.025 ns (1.412 us).
      - wake at tt with the three ceilings, recorded in the datasheet
-   * - 20
+   * - M3
      - On the ss_cold start-up ramp the reference current runs up to 5.9% above its final value
        while VOUT rises, and is within 5% of it only from a VOUT of 1.150 V, against settling
-       before 1.10 V. A start-up device of 10 um settles it by 1.068 V but brings back case 18.
+       before 1.10 V. A start-up device of 10 um settles it by 1.068 V but brings back case M1.
        On the RF start-up at ff_hot VREF overshoots to 0.787 V and WAKE comes 0.37 us after
        READY, at 1.158 us.
      - minor, since a high VREF raises the threshold and can only delay WAKE
-     - Open, listed in signoff/pending (ref-settle-ramp).
+     - Closed with finding 19: on the ramp the reference current is within 5% by a VOUT of
+       0.97 to 1.01 V.
      - startup (ref_ready_ramp_us, vout_ref_ready_v), bursts (start_stall_false_wakes)

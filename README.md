@@ -54,8 +54,8 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 ## 3. Results
 
 Every figure below comes from one run of `.ci/run` (which calls `signoff run` on each
-configuration in signoff/) on a fresh clone of commit 7c2f6e2, held to two cores of the machine
-with `taskset -c 6,7`, with the three corners tt, ss_cold and ff_hot. The core (rectifier,
+configuration in signoff/) on a fresh clone of commit 5331a8b with an empty HOME, on the
+machine's eight cores, with the three corners tt, ss_cold and ff_hot, unless it names another run. The core (rectifier,
 replica and follower) is drawn, and every whole-macro bench runs its extracted netlist with
 capacitance (section 6). The reference, limiter, divider, comparator and storage capacitor are
 schematics with junction areas and estimated wire loads. Rows marked "extracted core" are judged
@@ -65,38 +65,40 @@ over the corners and the corner where it lies.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | met |
-| t_wake, RF on at -10 dBm to WAKE (us, extracted core) | at most 2 | 1.803 | ss_cold (tt 1.313, ff_hot 1.158) | met |
+| t_wake, RF on at -10 dBm to WAKE (us, extracted core) | at most 2 | 1.820 | ss_cold (tt 1.301, ff_hot 0.949) | met |
 | wake_clean, early WAKE pulses (extracted core) | 0 | 0 | every corner | met |
-| vout_m10dbm, output at -10 dBm into 2 uA (V, extracted core) | at least 1.35 | 1.421 | ff_hot (tt 1.543, ss_cold 1.646) | met |
+| vout_m10dbm, output at -10 dBm into 2 uA (V, extracted core) | at least 1.35 | 1.410 | ff_hot (tt 1.539, ss_cold 1.645) | met |
 | comp_benefit, compensated over grounded current | at least 1.3 | 1.128 | tt | out of reach |
-| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.183 to 1.198 | corners, 0 to 70 C | met |
-| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.171 to 1.212 | tt, 0 to 70 C | met |
-| vth_untrimmed, code 8 (V, reported) | none | 1.187 to 1.206 | corners, 0 to 70 C | measured |
-| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.145 to 1.232 | tt, 0 to 70 C | measured |
-| hysteresis (mV) | at least 50 | 80.8 | ff_hot 0 C | met |
-| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.756 | ss_cold | met |
-| own_current at 1.20 V (uA) | at most 1.8 | 1.534 | tt | met |
+| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.180 to 1.205 | corners, 0 to 70 C | met |
+| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.166 to 1.222 | tt, 0 to 70 C | met |
+| vth_untrimmed, code 8 (V, reported) | none | 1.180 to 1.205 | corners, 0 to 70 C | measured |
+| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.154 to 1.226 | tt, 0 to 70 C | measured |
+| hysteresis (mV) | at least 50 | 74.0 | ff_hot 27 C | met |
+| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.755 | ss_cold | met |
+| own_current at 1.20 V (uA) | at most 1.8 | 1.650 | tt | met |
 | model_startup (%) | at most 15 | none | tt | not built |
 | follower_pm (deg) | at least 60 | 91.6 | ss_cold | met |
-| ref_startup (us) | at most 1.0 | 0.895 | ss_cold | met |
-| follower_startup (us) | at most 2.0 | 1.360 | ss_cold | met |
-| limiter_pm (deg) | at least 45 | 55.7 | ss_cold | met |
+| ref_startup (us) | at most 1.0 | 0.730 | ss_cold | met |
+| follower_startup (us) | at most 2.0 | 1.095 | ss_cold | met |
+| limiter_pm (deg) | at least 45 | 51.9 | ss_cold | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0 | logic | met |
 | flow_violations, slack_slow, slack_fast (ns) | 0, at least 0 | 0, 4.535, 0.257 | flow | met |
 | wake_m18dbm (stretch, from a preset VOUT of 1.10 V) | 1 | 0 | tt | missed |
-| pce, into 100 kohm at -10 dBm (%, stretch) | at least 20 | 12.8 | tt | missed |
+| pce, into 100 kohm at -10 dBm (%, stretch) | at least 20 | 12.7 | tt | missed |
 
 The project's own rows, from the design review, are listed next.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold and ff_hot | met |
-| pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | missed |
+| false_wake_bursts, WAKE edges below the trimmed window | 0 | 1 | ff_hot (0 at ss_cold) | missed |
+| wake_fall_vout, VOUT when WAKE falls after the RF stops (V, extracted core) | at least 1.00 | 0.959 | ff_hot (tt 0.980, ss_cold 0.985) | missed |
+| vref_at_ready, VREF's error when READY rises (%, extracted core) | at most 5 | 4.3 | ff_hot (tt 0.7, ss_cold 0.6) | met |
+| pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | out of reach |
 | device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.923 | ss_cold | met |
 | limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.753 | ss_cold | met |
 | limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.526 | ff_hot | met |
 | limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.743 | ss_cold | met |
-| limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.842 | tt | met |
+| limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.827 | tt | met |
 | startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.608 | ff_hot | met |
 | startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | met |
 | rect_current, extracted rectifier into 1.20 V at -10 dBm (uA) | at least 10 | 11.56 | ss_cold | met |
@@ -105,16 +107,15 @@ The project's own rows, from the design review, are listed next.
 
 The planted faults (the limiter sense-divider swap, the logic range-flag slip and the replica
 drawn at L 0.18 um) were all caught. The run ended SIGNOFF PASS for rect, replica and follower
-and SIGNOFF OPEN for intwake, and its wall time was 1,996 s on the two cores.
+and SIGNOFF OPEN for intwake, and its wall time was 824 s.
 
-The two false-wake cases of the bursts bench, a zero-state ramp to 1.00 V that stalls (one WAKE
-pulse at ff_hot) and a stall at 1.12 V after a decay from 1.10 to 0.40 V (two pulses at ss_cold),
-came from READY rising before VREF had settled (doc/failures.md, section 3). The reference's
-start-up device is now 5 um, so its path pushes the core close to its final current, the ready
-timer's gate is a regular nfet, and the peak-hold devices are 4 um wide, so the reset empties the
-timer after the decay. Both cases now give no WAKE edge. The limit bench stops at 4.5 us, while
-VOUT is still rising on the start-up clamp's release, so the handover at the full 0 dBm current
-is judged by limiter_handover in limdc, which forces 200 uA.
+The bursts bench at ff_hot gives one WAKE pulse on the stall at 1.12 V after a decay from 1.10
+to 0.40 V and one on the zero-state ramp to 1.00 V that stalls, and none at ss_cold (section 3.8).
+In its burst train at ff_hot, where VOUT falls to 0.125 V in the last gap, READY rises on the third
+burst with VREF still 75% short of settled (vref_ready_err_pct), and the train gives no false
+wake. The limit bench stops at 4.5 us, while VOUT is still rising on the start-up clamp's release,
+so the handover at the full 0 dBm current is judged by limiter_handover in limdc, which forces
+200 uA.
 
 ### 3.1 Wake-time budget
 
@@ -123,33 +124,34 @@ The wake bench records VOUT, READY, WAKE, VREF and VB, and splits the wake time 
 read as logic levels of VOUT. The start-up clamp's holding level is VOUT averaged from 0.8 to
 1.8 us after READY.
 
-| Corner | Code | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VOUT at READY (V) | Start-up clamp hold (V) | VOUT at 6 us (V) | VREF (V) | VB (V) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt      | 8 | 0.668 | 1.170 | 1.313 | 1.494 | 1.519 | 1.543 | 0.704 | 0.356 |
-| ss_cold | 8 | 0.755 | 1.802 | 1.803 | 1.628 | 1.641 | 1.646 | 0.702 | 0.436 |
-| ff_hot  | 7 | 0.596 | 0.787 | 1.158 | 1.317 | 1.353 | 1.421 | 0.705 | 0.250 |
+| Corner | Code | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VOUT at READY (V) | Start-up clamp hold (V) | VOUT at 6 us (V) | VREF (V) | VREF peak (%) | VREF error at READY (%) | VB (V) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt      | 8 | 0.666 | 1.300 | 1.301 | 1.493 | 1.518 | 1.539 | 0.702 | 1.8 | 0.7 | 0.356 |
+| ss_cold | 8 | 0.758 | 1.820 | 1.820 | 1.623 | 1.640 | 1.645 | 0.700 | 6.1 | 0.6 | 0.436 |
+| ff_hot  | 8 | 0.585 | 0.949 | 0.949 | 1.318 | 1.352 | 1.410 | 0.702 | 0.2 | 4.3 | 0.250 |
 
-At ss_cold READY sets the wake time, and WAKE follows it within 1 ns, with 0.20 us of margin.
-At tt and ff_hot WAKE comes 0.14 and 0.37 us after READY. A copy of the ff_hot wake deck with the
-comparator's nodes saved (2 us, same commit) shows why: while VOUT rises the reference overshoots
-to 0.787 V, against 0.705 V settled, and the divider's tap, still settling on its string, crosses
-it only at 1.23 us, with VOUT at 1.35 V. The overshoot can only delay WAKE
-(ref-settle-ramp in signoff/pending, section 3.2). At ff_hot VOUT is held near 1.35 V by the
-start-up clamp until its release after READY, so vout_m10dbm there is read on a rising output.
+VREF peak is VREF's largest excursion above its settled value and VREF error at READY its
+distance from it when READY rises. READY now sets the wake time at every corner, and WAKE follows
+it within 1 ns. Against the CI run of commit 7c2f6e2 (1.313, 1.803 and 1.158 us at tt, ss_cold
+and ff_hot, with VREF 17% high at READY at tt) the wake time changes by -0.012, +0.017 and
+-0.209 us: at ff_hot WAKE no longer waits for an overshooting reference, and at ss_cold the
+margin to 2 us is 0.18 us, 0.02 us less than before. The ready timer sets these times (section
+3.8). At ff_hot VOUT is held near 1.35 V by the start-up clamp until its release after READY, so
+vout_m10dbm there is read on a rising output.
 
 ### 3.2 Gate RC and reference start-up
 
 Two tail devices in the follower bring the shunt-gate time constant to 0.280 us at ss_cold
-(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 1.360 us on the
+(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 1.095 us on the
 extracted follower. The startup bench steps VOUT to 1.20 V and ramps it from zero in 5 us. After
-the step the reference current is within 5% of its final value in 0.595, 0.895 and 0.310 us at
-tt, ss_cold and ff_hot. On the ramp it is within 5% from 4.02 us at tt (VOUT 0.963 V), 4.81 us
-at ss_cold (VOUT 1.150 V) and 4.05 us at ff_hot (VOUT 0.968 V). At ss_cold that is 50 mV of VOUT
-later than the 1.10 V by which the design wants it settled: the 5 um start-up device pushes the
-core close to its final current, and on a rising VOUT the core then runs up to 5.9% above it. A
-10 um start-up device settled it by 1.068 V but put back the false wake at ff_hot (doc/failures.md,
-section 3), so the overshoot, which raises the threshold and can only delay WAKE, stays open
-(ref-settle-ramp in signoff/pending).
+the step the reference current is within 5% of its final value in 0.714, 0.730 and 0.617 us at tt, ss_cold and
+ff_hot. On the ramp it is within 5% before VOUT reaches 1.20 V, from a VOUT of 0.983, 1.005 and
+0.965 V at tt, ss_cold and ff_hot, inside the 1.10 V by which the design wants it settled (the landed design reached
+1.150 V at ss_cold). Two changes did it: the reference's start-up paths stop once the core
+conducts (section 3.8), and the mirror's source resistors lie over an n-well on VOUT, so that
+their capacitance moves with VOUT instead of drawing on the branches while VOUT rises. With them
+over the substrate, ref_startup was 1.03 us at ss_cold and t_wake there 2.41 us (CI run of commit
+0ee35cb, which failed).
 
 The p-well and deep n-well diodes of the rectifier move the wake bench by little. With them,
 t_wake was 1.411 us and VOUT 1.559 V at tt, and without them 1.406 us and 1.552 V
@@ -184,51 +186,45 @@ ff_passives_high (ff, 27 C, resistors and capacitors high). The figures are list
 
 Every block works at every crossing. The own current exceeds 1.8 uA only at ff_hot_low, a case
 outside the typical corner where the specification states it. The VOUT at which the reference is
-ready on the ss_cold ramp, 1.150 V, is above the 1.10 V of the design (section 3.2). The same
+ready on the ss_cold ramp, 1.150 V, was above the 1.10 V of the design; it is now 1.005 V
+(section 3.2). The same
 target's trim runs at 27 C add ff_hot_low: code 7, untrimmed threshold 1.2061 V, trimmed rising
 threshold 1.1900 V, hysteresis 82.1 mV.
 
 The first reference carried the lvt nfet threshold in VREF, which put the untrimmed threshold at
 1.131 V at sf and 1.262 V at fs (codes 13 and 4) and left no room for mismatch. The wake
 reference is now a sub-bandgap sum of a pnp's VEB and the PTAT current, which cut VREF's corner
-moves from about 37 mV to 12 mV. `make trim-span` (commit 22e1463, schematic, 27 C) gave the
-codes below, with 20 mismatch samples at ss_passives_low, the crossing farthest from 1.20 V.
+moves from about 37 mV to 12 mV. `make trim-span` (commit 5331a8b, schematic, 27 C) gave the
+codes below, with 20 mismatch samples at ff_passives_high, the crossing farthest from 1.20 V.
 
 | Corner | Code | Untrimmed threshold (V) | Trimmed rising threshold (V) | Hysteresis (mV) | Codes to spare at 3 sigma (low, high) |
 |---|---|---|---|---|---|
-| sf               | 9 | 1.1821 | 1.1975 | 86.8 | 5.6, 2.6 |
-| fs               | 7 | 1.2149 | 1.1986 | 83.8 | 3.6, 4.6 |
-| ss_passives_low  | 7 | 1.2204 | 1.2040 | 87.0 | 3.6, 4.6 |
-| ff_passives_high | 9 | 1.1816 | 1.1968 | 84.2 | 5.6, 2.6 |
+| sf               | 9 | 1.1782 | 1.1935 | 75.4 | 6.1, 3.1 |
+| fs               | 6 | 1.2193 | 1.1871 | 76.0 | 3.1, 6.1 |
+| ss_passives_low  | 7 | 1.2161 | 1.1999 | 77.9 | 4.1, 5.1 |
+| ff_passives_high | 9 | 1.1776 | 1.1930 | 74.2 | 6.1, 3.1 |
 
-Over the 20 samples the untrimmed threshold has a mean of 1.2154 V and a sigma of 12.9 mV
-(2.42 codes at 3 sigma), the codes run from 6 to 8, and no search ended with range_error. The
-trimmed rising threshold is 1.180 to 1.213 V at mean +- 3 sigma. Every crossing thus keeps at
-least 2.6 codes to spare at each end. The kit gives the pnp no process corner of its own, so this
-skew leaves out the spread of VEB, a few mV.
+Over the 20 samples the untrimmed threshold has a mean of 1.1791 V and a sigma of 10.2 mV
+(1.92 codes at 3 sigma), the codes run from 8 to 10, and no search ended with range_error. The
+trimmed rising threshold is 1.178 to 1.206 V at mean +- 3 sigma. Every crossing thus keeps at
+least 3.1 codes to spare at each end. Which corners move the pnp's VEB is stated in section 3.7:
+the passives crossings of this span move it, sf and fs do not.
 
 ### 3.4 CPU time
 
-The CI run of section 3 (commit 7c2f6e2, fresh clone, empty HOME, held to two cores with
-`taskset -c 6,7` and timed with `/usr/bin/time -v`) took 1,996 s of wall time and 3,814 s of user
-and 50 s of system CPU time, 64.4 CPU-minutes in all. signoff ran two runs at once, one on
-each core, and every ngspice run keeps one thread (`set num_threads=1`, since ngspice's OpenMP
-took two threads by default) with KLU as its solver. Each bench's time below is the span from the
-first to the last file that each of its runs wrote, summed over its runs, in that run.
-
-| Bench | Runs | CPU (min) |
-|---|---|---|
-| trim, 27 C trim and ramps over the trimmed window | 69 | 23.1 |
-| wake, 6 us after trim, extracted core | 3 | 9.7 |
-| bursts | 2 | 8.9 |
-| limstep, -10 to 0 dBm step with READY high | 3 | 7.5 |
-| limit, 4.5 us from zero state at 0 dBm | 3 | 7.0 |
-| pce | 1 | 2.5 |
-| sens, from a preset state | 1 | 2.1 |
-| flow, the trim logic through the OpenROAD flow | 1 | 2.0 |
-| benefit, iq, limdc, stab, startup | 11 | 0.6 |
-| logic | 1 | under 0.1 |
-| total of the intwake benches | | 63.5 |
+The CI run of section 3 (commit 5331a8b, fresh clone, empty HOME, on all eight cores, timed with
+`/usr/bin/time -v`) took 824 s of wall time and 5,880 s of user and 55 s of system CPU time,
+98.9 CPU-minutes in all, with signoff running eight runs at once. Every ngspice run keeps one
+thread (`set num_threads=1`, since ngspice's OpenMP took two threads by default) with KLU as its
+solver. The wakefall bench (3 runs) is new in this run. CPU time per run has grown when more
+runs shared the machine (below), so a two-core run, which was not made for this commit, is
+expected to take less; the two-core run of commit 7c2f6e2 took 64.4 CPU-minutes without
+wakefall, against about 130 in Architecture, section 8. The
+split per bench was not measured in this run: with eight runs at once, the span between each
+run's first and last file, which gave the split before, sums to 359 minutes, over three times
+the CPU time, because the runs wait on each other. The last two-core split (commit 7c2f6e2) was
+trim 23.1, wake 9.7, bursts 8.9, limstep 7.5, limit 7.0, pce 2.5, sens 2.1 and flow 2.0 minutes,
+and under a minute for the rest.
 
 The drawn cells' DRC, LVS, extraction and rows took under 30 s of wall time together (their
 reports). The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526,
@@ -243,11 +239,86 @@ time the same way.
 The open items are listed in signoff/pending. comp_benefit is recorded as out of reach with
 three attempt records (doc/attempts), because a power-limited rectifier with one compensated
 device of six cannot gain 30% in current. The benefit bench prints the absorbed and delivered
-powers of both rectifiers on every run, 14.8 and 4.34 uW compensated against 13.8 and 3.85 uW
-grounded at tt in the CI run (1.128). The stage-1 pump node reaches -0.71 V at 0 dBm because VB
-is still 0 V during start-up. The reference current overshoots on a rising VOUT and settles on the
-ss_cold ramp only at a VOUT of 1.150 V (section 3.2). The Python model and its planted fault are
-not built yet.
+powers of both rectifiers on every run, 14.85 and 4.34 uW compensated against 13.77 and 3.85 uW grounded at tt in the CI run (ratio 1.128).
+pump_node_min is recorded as out of reach with three attempt records too: during start-up VB is
+still 0 V, so the stage-1 node clamps near -0.7 V at 0 dBm, and the best attempt, a native-diode
+gate pump from the pump node (-0.343 V at tt on the rectifier's schematic), stopped the rectifier
+at -10 dBm, because a gate bias drawn from the RF grows at every power. Two rows of the
+project's own are missed (section 3.8), each with its best figure in signoff/pending:
+wake_fall_vout, where WAKE now falls some 20 to 40 mV of VOUT below 1.00 V, and false_wake_bursts,
+with two short WAKE pulses at ff_hot. Neither has three recorded attempts of its own yet; the
+variants tried are in the design failures list, section 3. The Python model and its planted fault are not
+built yet.
+
+### 3.6 Trim shares
+
+The trim bench's tester forces VOUT through its 1 kohm and senses it at the pin, correcting its
+force for the drop in the resistor (a force and sense pair as a production tester has, with a loop
+gain of 20 and 0.5 V of compliance). The trim bench prints VOUT at the pin averaged over the
+search, vout_trim_v, which was 1.1999 V at every trim in the CI run of section 3, and 1.1999 V at every crossing of
+`make trim-span` (section 3.3). The 1.5 mV that the own current dropped in the 1 kohm therefore
+leaves the error budget (Architecture, section 4.3), and the one-sided quantisation is the code
+step alone: 15.3 to 16.2 mV in the trim span run (untrimmed less trimmed threshold over the
+codes moved), within the 17 mV of quantisation share and margin.
+
+### 3.7 Reference as built
+
+The specification names a diode-connected nfet as the wake reference, with VREF near 0.6 V. The
+reference as built is a sub-bandgap sum of the VEB of a diode-connected pnp
+(sky130_fd_pr__pnp_05v5_W0p68L0p68) and the PTAT current of the beta multiplier, with VREF at
+0.70 V (0.700 to 0.702 V settled in the wake bench of the CI run). The reason was measured on the first
+cut, which had the nfet: VREF carried the lvt nfet threshold in full, which the kit moves by
+about 27 mV at sf and fs, and the untrimmed threshold was 1.131 V at sf and 1.262 V at fs, codes 13
+and 4 (`make crossings`, commit e11d9a7); in a scratch deck of iref alone at 1.20 V and 27 C,
+VGS(MN1) moved by -29.9 and +29.9 mV there. With 3 sigma of mismatch on top, sf parts needed code
+17, past the 4-bit range. The pnp cut VREF's corner moves from about 37 mV to 12 mV. Its level was
+kept near 0.70 V, where code 8 puts the rising threshold at 1.20 V with the divider as built.
+
+In the model set that signoff loads (the kit's combined set), the pnp keeps a fixed
+saturation-current factor inside its own subcircuit, so its saturation current, and with it VEB,
+follows the resistor corner (through the p-diffusion sheet resistance), and its gain follows the
+MOS process corner; sf and fs leave the pnp typical. The passives crossings of the trim span
+(ss_passives_low, ff_passives_high) and the corners ss_cold and ff_hot, which set the resistor
+corner, therefore move VEB, while sf and fs move VREF only through the PTAT current.
+
+### 3.8 WAKE fall and reference tracking
+
+The wakefall bench trims at 27 C, applies -10 dBm from zero state until WAKE has been high for
+1 us, stops the RF and records VOUT, WAKE, READY, VREF and TAP until WAKE falls or VOUT is below
+0.7 V. Its figures from the CI run of section 3 are listed below; the fall delay runs from VOUT
+crossing the trimmed falling threshold (vth_fall_v, from slow ramps) to the WAKE edge.
+
+| Corner | Code | Falling threshold (V) | VOUT when the RF stops (V) | VOUT when WAKE falls (V) | Fall delay (us) | VREF at the fall (V) | TAP at the fall (V) |
+|---|---|---|---|---|---|---|---|
+| tt      | 8 | 1.118 | 1.513 | 0.980 | 0.201 | 0.618 | 0.586 |
+| ss_cold | 8 | 1.102 | 1.635 | 0.985 | 0.222 | 0.597 | 0.578 |
+| ff_hot  | 8 | 1.125 | 1.346 | 0.959 | 0.174 | 0.607 | 0.578 |
+
+The landed design let WAKE fall at 0.818 V at tt and 0.761 V at ff_hot, and at ss_cold not at all
+before VOUT reached 0.70 V (the wakefall bench on the circuits of commit 6def2f0). Three changes bring the fall to
+within some 40 mV of 1.00 V. The reference's mirror gate and sources move with VOUT, and the
+charge of every capacitance from them to a still node came out of MN2's current, so on a
+0.7 V/us fall the mirror ran about 9% low; XCC, about 10 fF from VOUT onto NS, draws charge
+through MN2's channel and puts about half of it back. A 140 fF lead from VOUT to TAP cancels the
+comparator's input load on the tap, and the comparator's doubled tail shortens its fall. The
+rest is open (signoff/pending, wake_fall_vout), and the trade is recorded in the design failures list:
+20 fF in XCC let WAKE fall at 1.007 and 1.032 V at tt and ss_cold but left VREF 6.7% low at READY
+at ff_hot and the limiter's light-clamp margin at 46 degrees at tt; a 280 fF lead gave 1.000 V or
+more at every corner but broke the trim at fs (code 8 at a threshold of 1.218 V) and read the tap
+high after rises (`signoff sim` runs of the wakefall and wake benches and `make trim-span` on commit
+ee13286 and on copies of it with one change each).
+
+The reference's two start-up paths now stop once the core conducts: the mirror's gate is pulled
+down only until MN1 carries a few percent of its current, and NB is charged from VOUT to a floor
+below its final level, from which the loop settles the rest. VREF's largest excursion from its
+settled value on the RF start-up is at most 6.1%, at ss_cold and before READY (it reached 0.89 V at tt and 0.96 V at ss_cold before,
+design review, finding 19), and its error when READY rises is within 5% at every corner (section
+3.1). The ready timer's capacitor is now mostly a regular nfet's gate, whose capacitance follows
+the threshold, so READY comes earlier at ss_cold and a little later at ff_hot than with a MIM.
+At ff_hot the bursts bench still gives two short WAKE pulses, on the stall at 1.12 V after a
+decay and on the zero-state ramp that stalls at 1.00 V (signoff/pending, false_wake_bursts):
+READY rises there while VREF, which approaches from below, is a few percent short and the tap
+stands just under it.
 
 ## 4. Set-up
 
@@ -284,6 +355,7 @@ fewer corners.
 | wake | command | trim at 27 C through d_cosim, then a -10 dBm burst on the whole macro from zero state |
 | sens | command | the same at -18 dBm, from a preset state (VOUT at 1.10 V, every other node at 0 V, printed as preset_vout_v) for 4 us |
 | bursts | command | trim, VOUT forced through an ending burst and a stall at 1.12 V, a zero-state ramp that stalls at 1.00 V, then three -10 dBm bursts with gaps |
+| wakefall | command | trim at 27 C, then -10 dBm from zero state until WAKE has been high for 1 us, then the RF off, recorded until WAKE falls or VOUT is below 0.7 V |
 | trim | command | trim at 27 C, then threshold ramps at 0, 27 and 70 C across the trimmed window and the untrimmed threshold that the found code implies, with 20 mismatch samples at tt |
 | benefit | deck | rect, replica, follower and iref at -15 dBm into 1.20 V, follower driving or grounded |
 | limit | deck | whole macro at 0 dBm from zero state |
@@ -338,9 +410,9 @@ results from the CI run of section 3 are listed below.
 
 | Cell | Area (um2) | Row | Limit | Worst | Where |
 |---|---|---|---|---|---|
-| rect     | 3204  | rect_current, into 1.20 V at -10 dBm, VB held at 0.35 V (uA) | at least 10 | @RECT@ |
-| replica  | 19.9  | replica_voltage, VREP at 50 nA (V)            | 0.2 to 0.5   | @REP@ |
-| follower | 383.1 | follower_offset, OUT against IN near 0.35 V (mV) | -10 to 10 | @FOL@ |
+| rect     | 3204  | rect_current, into 1.20 V at -10 dBm, VB held at 0.35 V (uA) | at least 10 | 11.56 | ss_cold |
+| replica  | 19.9  | replica_voltage, VREP at 50 nA (V)            | 0.2 to 0.5   | 0.231 | ff_hot |
+| follower | 383.1 | follower_offset, OUT against IN near 0.35 V (mV) | -10 to 10 | 1.79 | ss_cold |
 
 The rect_current limit sits about 20% below the 12.6 uA that the schematic with its estimated
 wire loads gave at its worst corner (ff_hot). The board L-match is high-Q, so the rectifier's
