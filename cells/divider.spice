@@ -141,8 +141,9 @@ XM30BP C1 S3B TAP VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd
 * cancels that load and leads by about 30 ns, a little of the comparator's own delay
 * on the fall. At 280 fF the lead brought WAKE's fall forward by about 50 mV of VOUT,
 * but the trim at fs then ended at code 8 with a rising threshold of 1.218 V, where
-* code 6 gives 1.187 V; after a rise the tap also reads high for some 0.5 us while
-* it settles on the string, which lets a ramp that stalls near the window wake.
+* code 6 gives 1.187 V, and at 200 fF the trim at ss_passives_low ended at code 8
+* with 1.215 V, where code 7 gives 1.200 V. After a rise the tap also reads high for
+* some 0.5 us while it settles on the string.
 XCFF VOUT TAP sky130_fd_pr__cap_mim_m3_1 w=8.2 l=8.2
 
 * ---- wire loads -----------------------------------------------------------------

@@ -305,8 +305,8 @@ rest is open (signoff/pending, wake_fall_vout), and the trade is recorded in the
 20 fF in XCC let WAKE fall at 1.007 and 1.032 V at tt and ss_cold but left VREF 6.7% low at READY
 at ff_hot and the limiter's light-clamp margin at 46 degrees at tt; a 280 fF lead gave 1.000 V or
 more at every corner but broke the trim at fs (code 8 at a threshold of 1.218 V) and read the tap
-high after rises (`signoff sim` runs of the wakefall and wake benches and `make trim-span` on commit
-ee13286 and on copies of it with one change each).
+high after rises; 200 fF gave 1.009, 1.020 and 0.985 V and broke the trim at ss_passives_low (`signoff sim` runs of the wakefall and wake benches and `make trim-span` on commit
+ee13286 and f81a43e and on copies of them with one change each).
 
 The reference's two start-up paths now stop once the core conducts: the mirror's gate is pulled
 down only until MN1 carries a few percent of its current, and NB is charged from VOUT to a floor

@@ -66,7 +66,7 @@ ones say so and stand in signoff/pending too.
 | With the new start-up, the source resistors over the substrate and 20 fF in XCC, the ff_hot corner missed three rows: WAKE pulsed once on the bursts bench's zero-state ramp that stalls at 1.00 V, VREF was 6.5% under its settled value when READY rose, and WAKE fell at a VOUT of 0.98 V after the RF stopped; at ss_cold t_wake was 2.41 us and ref_startup 1.03 us, and limiter_pm at tt 39.5 degrees (CI run of commit 0ee35cb). | Three causes. The source resistors' capacitance to the substrate drew on the output branches while VOUT rose, so IREP and ICMP lagged a ramp and READY came late at ss_cold. XCC holds the core back on a rise as it helps on a fall, so at ff_hot, where the start-up clamp holds VOUT still from 0.8 us, the core settled its last 5% after READY. And XCC puts VREF's answer to VOUT in the limiter's loop. | The resistors lie over an n-well on VOUT; XCC is 10 fF; RD's capacitor is mostly a regular nfet's gate, whose capacitance follows the threshold and so narrows the ready timer's spread over the corners. t_wake is 1.301, 1.820 and 0.949 us at tt, ss_cold and ff_hot, VREF's error at READY 0.7, 0.6 and 4.3%, ref_startup at most 0.73 us and limiter_pm at least 51.9 degrees (CI run of section 3 of the datasheet). Tried on the way, in the wake, wakefall and bursts benches: XCC through 4 Mohm kept the phase margin but let WAKE fall at 0.96 V at ff_hot; no XCC with a 280 fF lead gave 0.99 V there; a stronger start-up (MDY at 5 um) overshot by 14% at ss_cold and left the ramp settling at 1.14 V. |
 | With the new start-up and the source resistors over VOUT's n-well, the bursts bench at ff_hot gives two WAKE pulses: one on the stall at 1.12 V after a decay and one on the zero-state ramp that stalls at 1.00 V (bursts bench at ff_hot with each variant below, and the CI run of section 3 of the datasheet). | READY rises while VREF, which now approaches from below, is a few percent under its settled value, and the tap stands just under VREF. In a copy of the ramp deck with the comparator's nodes saved (280 fF lead), READY rose with the tap at 0.602 V and VREF at 0.608 V, 5% under settled, and the tap still settling from its lead. With the resistors over the substrate, whose lag delayed READY, the stall gave no pulse (pre-release run at ff_hot on commit 0ee35cb). | Open, in signoff/pending. Tried: no lead removed the stall's pulse but not the ramp's, and WAKE then fell at 0.76 V at ff_hot; a 100 fF and a 280 fF lead kept both pulses; 4 to 5 fF more on RD, which delays READY by 0.05 to 0.07 us at ff_hot, kept both pulses. |
 | After the comparator's tail was doubled and its second-stage pfet shortened (for a faster fall), `make trim-span` needed code 3 at fs (untrimmed 1.281 V) and ran out of codes at 3 sigma. | The tail and the second stage set a systematic offset through pfet against nfet strength; each change alone moved fs to 1.239 and 1.221 V (trim at fs on copies with one change each). | XM5 as before and XM6 twice XMB, matched to the doubled tail: fs needs code 6 (1.219 V). |
-| With the divider's lead at 280 fF, which brought WAKE's fall above 1.00 V at every corner (1.028, 1.042 and 1.0005 V at tt, ss_cold and ff_hot), the trim at fs ended at code 8 with a rising threshold of 1.2177 V, against code 6 and 1.1871 V with 140 fF (`make trim-span` on commit ee13286, and a trim at fs on a copy with only the lead at 140 fF). The bursts bench at ff_hot also gave two WAKE pulses. | Not found in full. The search kept a bit whose rising threshold lies above 1.20 V, so WAKE was read high in that trial: a lead that large holds TAP away from its string share for some 0.5 us after each change of code or of HYS, and once WAKE is up the hysteresis keeps it there. The same lead reads the tap high after a rise, at the stalls of the bursts bench. | The lead is back at 140 fF, and WAKE's fall rests on the reference's charge share and the comparator (open, signoff/pending). |
+| With the divider's lead at 280 fF, which brought WAKE's fall above 1.00 V at every corner (1.028, 1.042 and 1.0005 V at tt, ss_cold and ff_hot), the trim at fs ended at code 8 with a rising threshold of 1.2177 V, against code 6 and 1.1871 V with 140 fF (`make trim-span` on commit ee13286, and a trim at fs on a copy with only the lead at 140 fF). At 200 fF WAKE fell at 1.009, 1.020 and 0.985 V, and the trim at ss_passives_low ended at code 8 with 1.2151 V, against code 7 and 1.1999 V with 140 fF (`make trim-span` and the wakefall bench on a copy of commit f81a43e with only the lead changed). The bursts bench at ff_hot gave two WAKE pulses with either. | Not found in full. The search kept a bit whose rising threshold lies above 1.20 V, so WAKE was read high in that trial: a lead that large holds TAP away from its string share for some 0.5 us after each change of code or of HYS, and once WAKE is up the hysteresis keeps it there. The same lead reads the tap high after a rise, at the stalls of the bursts bench. | The lead is back at 140 fF, and WAKE's fall rests on the reference's charge share and the comparator (open, signoff/pending). |
 | A capacitive share across every segment of the divider string, each capacitor in proportion to 1/R of its segment, left the tap's high-frequency share about 4% off its DC share, and the tap then crept back over about 1 us after a fall (scratch deck of the divider with VOUT forced). | The switch tree and the hysteresis segment load the taps unequally, so no set of segment capacitors matches the string at every code. | One lead capacitor from VOUT to TAP (XCFF, 140 fF), which cancels the comparator's input load on TAP and leads by about 30 ns. |
 | READY came early after a burst at ff_hot (timer node left at 0.29 V). | The peak-hold capacitor bled away before the timer node emptied. | A larger peak-hold capacitor. |
 | An lvt XMGP in the limiter leaked 0.53 uA at 1.45 V at ff_hot. | Low threshold at the fast hot corner. | Reverted to a regular pfet. |
