@@ -135,11 +135,11 @@ XM30AP C0 TRIM3 TAP VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 XM30BN C1 TRIM3 TAP VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XM30BP C1 S3B TAP VOUT sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- tap lead ---------------------------------------------------------------------
+* ---- tap feed-forward -------------------------------------------------------------
 * The comparator's input pair loads TAP with some 60 fF, which against the string's
 * 1.5 Mohm made the tap lag a 0.7 V/us decay by about 0.12 us. XCFF from VOUT
-* cancels that load and leads by about 30 ns, a little of the comparator's own delay
-* on the fall. At 280 fF the lead brought WAKE's fall forward by about 50 mV of VOUT,
+* cancels that load and puts the tap about 30 ns ahead, a little of the comparator's own delay
+* on the fall. At 280 fF the feed-forward brought WAKE's fall forward by about 50 mV of VOUT,
 * but the trim at fs then ended at code 8 with a rising threshold of 1.218 V, where
 * code 6 gives 1.187 V, and at 200 fF the trim at ss_passives_low ended at code 8
 * with 1.215 V, where code 7 gives 1.200 V. After a rise the tap also reads high for

@@ -84,7 +84,7 @@ XCK  VOUT SX  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * draws charge through MN2's channel, which puts it back in the mirror; the loop
 * leaves a residue of about 1/ln(K). It works the same way on a rise, where it
 * holds the core back. At about 20 fF it cancelled the fall in full, but VREF was
-* then 6% low at READY at ff_hot, and with VREF answering VOUT in the limiter's
+* then 6.7% low at READY at ff_hot, and with VREF answering VOUT in the limiter's
 * loop the light clamp's phase margin at tt fell to 46 degrees. At about 10 fF it
 * cancels about half of the fall, with the phase margin back at 55 degrees.
 XCC  NS   VOUT sky130_fd_pr__cap_mim_m3_1 w=2.2 l=2.2

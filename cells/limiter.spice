@@ -33,7 +33,7 @@ XCA2 GA   VSS  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * ---- gate driver ----------------------------------------------------------------
 * XMG5 sources current that grows exponentially with overdrive. XRG (0.5 Mohm)
 * empties GR within about 50 ns when VOUT falls back and draws nothing while GR
-* is low. XCFF puts a VOUT edge straight onto GR and adds the phase lead that
+* is low. XCFF puts a VOUT edge straight onto GR and adds the phase advance that
 * keeps the loop above 45 degrees at full clamp current.
 XMG5 GR   GA   VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XRG  GR   VSS  VSS       sky130_fd_pr__res_xhigh_po w=0.35 l=68

@@ -41,7 +41,7 @@ XM9  WK   SO   WN   VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.
 XM10 WN   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- ready timer ----------------------------------------------------------------
-* About ICMP/2 charges RD to VOUT/2 in some 0.6 us at the ss_cold current;
+* About ICMP/2 charges RD to VOUT/2 in some 0.8 us at the ss_cold current;
 * a slower reference only delays it. XMRL passes the timer current only once VREF
 * (INM) is above about 0.45 V at ff_hot, so the start-up overshoot of the
 * reference current cannot rush RD. It is a regular nfet, because an lvt one

@@ -164,10 +164,10 @@ The findings are listed in order of severity.
        at all at ss_cold during a 3 us gap.
      - blocks a clean WAKE in use
      - A charge share of about 10 fF from VOUT onto the reference's NS node puts back half the
-       charge that the mirror's gate and sources take on an edge; a 140 fF lead across the
+       charge that the mirror's gate and sources take on an edge; a 140 fF feed-forward capacitor across the
        divider's upper string; a faster comparator fall. WAKE now falls at 0.980, 0.985 and 0.959 V at tt,
        ss_cold and ff_hot, still short of 1.00 V (signoff/pending). More share cost VREF's
-       settling at READY and the limiter's phase margin, and a 280 fF lead broke the trim at fs.
+       settling at READY and the limiter's phase margin, and a 280 fF feed-forward capacitor broke the trim at fs.
      - wakefall (wake_fall_vout, own row, every corner)
    * - 19
      - VREF overshoots on the RF start-up (0.89 V at tt, 0.96 V at ss_cold against 0.70 V) and

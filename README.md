@@ -299,11 +299,11 @@ before VOUT reached 0.70 V (the wakefall bench on the circuits of commit 6def2f0
 within some 40 mV of 1.00 V. The reference's mirror gate and sources move with VOUT, and the
 charge of every capacitance from them to a still node came out of MN2's current, so on a
 0.7 V/us fall the mirror ran about 9% low; XCC, about 10 fF from VOUT onto NS, draws charge
-through MN2's channel and puts about half of it back. A 140 fF lead from VOUT to TAP cancels the
+through MN2's channel and puts about half of it back. A 140 fF feed-forward capacitor from VOUT to TAP cancels the
 comparator's input load on the tap, and the comparator's doubled tail shortens its fall. The
 rest is open (signoff/pending, wake_fall_vout), and the trade is recorded in the design failures list:
 20 fF in XCC let WAKE fall at 1.007 and 1.032 V at tt and ss_cold but left VREF 6.7% low at READY
-at ff_hot and the limiter's light-clamp margin at 46 degrees at tt; a 280 fF lead gave 1.000 V or
+at ff_hot and the limiter's light-clamp margin at 46 degrees at tt; a 280 fF feed-forward capacitor gave 1.000 V or
 more at every corner but broke the trim at fs (code 8 at a threshold of 1.218 V) and read the tap
 high after rises; 200 fF gave 1.009, 1.020 and 0.985 V and broke the trim at ss_passives_low (`signoff sim` runs of the wakefall and wake benches and `make trim-span` on commit
 ee13286 and f81a43e and on copies of them with one change each).
