@@ -12,9 +12,9 @@
 * reference the codes still measure 15.3 to 16.5 mV at the trim crossings. One
 * code is 16 mV at VOUT, not 12, so that the 3 sigma
 * mismatch spread and the process spread fit inside the trim span together.
-XRH  VOUT NH   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=44.74
-XRT1 NH   NT1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=123.42
-XRT2 NT1  T0   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=123.42
+XRH  VOUT NH   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35.79
+XRT1 NH   NT1  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=127.90
+XRT2 NT1  T0   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=127.90
 XRS0  T0   T1   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=7.05
 XRS1  T1   T2   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.85
 XRS2  T2   T3   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=6.65
@@ -35,8 +35,12 @@ XRB2 NB1  NB2  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=144.70
 XRB3 NB2  VSS  VSS sky130_fd_pr__res_xhigh_po w=0.35 l=144.70
 
 * ---- hysteresis ----------------------------------------------------------------
-* HYS high shorts XRH (5.5% of the string), which lowers the threshold by about
-* 70 mV at VOUT. The switch carries the string current, so it is sized wide.
+* HYS high shorts XRH (4.4% of the string), which lowers the threshold by about
+* 55 mV at VOUT, and with the comparator's own share some 60 mV. It is no larger,
+* because WAKE has to fall before VOUT is below 1.00 V after the RF stops, and the
+* falling threshold is the start of that budget: with 5.5% (74 mV or more) WAKE
+* fell at 1.006 V at ff_hot, and with 4.4% at 1.026 V. The switch carries the
+* string current, so it is sized wide.
 * It is a regular pfet, because an lvt switch here leaked enough across XRH at
 * ff and 70 C to lift TAP by 7 mV and pull the threshold 13 mV low.
 XMHP HB   HYS  VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

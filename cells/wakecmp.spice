@@ -8,19 +8,23 @@ XMB  ICMP ICMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29
 
 * ---- preamp ---------------------------------------------------------------------
 * The pair's 8 um2 each puts its offset near 2 mV (1 sigma, from the kit's Avt).
-* The lvt pfet load has twice that Avt, so each load device drops about 45 mV on
-* its own 2 Mohm, which cuts its share of the input offset about threefold at
-* the cost of a slower mirror pole. XMT is four times XMB, because on a slow input
-* the decision waits on PA slewing on a current that grows with the overdrive. At
-* twice XMB WAKE fell 0.12 to 0.18 us after the tap crossed VREF on a 0.7 V/us
-* decay, which is 0.1 V of VOUT.
+* The lvt pfet load has twice that Avt, and each load device drops about 0.2 V on
+* its own 2 Mohm, which divides its threshold mismatch by about 1 + gm*R, so even
+* at 1 by 1 um its share of the input offset is about 1.6 mV. The load is that small
+* for speed: on a falling tap only XM2's half of the signal reaches PA at once,
+* and the mirror's half waits on PD, whose pole is the 2 Mohm against the loads'
+* gates. With 2 by 2 um loads WAKE fell 0.115 us after the tap crossed VREF at
+* ff_hot, and at a VOUT of 0.96 V, after the RF stopped. XMT is four times XMB,
+* because on a slow input the decision waits on PA slewing on a current that
+* grows with the overdrive. At twice XMB WAKE fell 0.12 to 0.18 us after the tap
+* crossed VREF on a 0.7 V/us decay, which is 0.1 V of VOUT.
 XMT  TL   ICMP VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM1  PD   INP  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XM2  PA   INM  TL  VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=2    ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRL3 VOUT SL3  VSS       sky130_fd_pr__res_xhigh_po  w=0.35 l=271
 XRL4 VOUT SL4  VSS       sky130_fd_pr__res_xhigh_po  w=0.35 l=271
-XM3  PD   PD   SL3 SL3  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XM4  PA   PD   SL4 SL4  sky130_fd_pr__pfet_01v8_lvt w=2    l=2    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XM3  PD   PD   SL3 SL3  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
+XM4  PA   PD   SL4 SL4  sky130_fd_pr__pfet_01v8_lvt w=1    l=1    ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ---- gain stage -----------------------------------------------------------------
 * XM5 is small and bare to keep PA light; its offset is divided by the preamp's gain.
@@ -76,6 +80,17 @@ XCPK PK   VSS  sky130_fd_pr__cap_mim_m3_1 w=8 l=8
 XMQ  RG   VOUT PK  PK   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMK  RD   RG   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG  RG   VOUT VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* ---- decision held low until READY ----------------------------------------------
+* While READY is low, RB ties PA to the tail node TL, which is the preamp's
+* "below" state, so the comparator leaves every start-up with WAKE low and decides
+* "above" only once READY is up. With a reference that rises from below, PA
+* otherwise stood high (the tap above a short VREF) until VREF passed the tap,
+* and READY, rising within the 0.1 us that PA took to slew back, let a WAKE pulse
+* of 30 to 40 ns through at a VOUT of 1.00 to 1.03 V at ff_hot. XMF goes to TL,
+* not VSS: at VSS the pair's sources fell with it, XM2's gate on VREF went into
+* strong inversion, and at ss_cold READY came 0.09 us later and WAKE at 2.05 us.
+XMF  PA   RB   TL  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- ready buffer ---------------------------------------------------------------
 XMA1 RB   RD   VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

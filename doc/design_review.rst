@@ -164,10 +164,12 @@ The findings are listed in order of severity.
        at all at ss_cold during a 3 us gap.
      - blocks a clean WAKE in use
      - A charge share of about 10 fF from VOUT onto the reference's NS node puts back half the
-       charge that the mirror's gate and sources take on an edge; a 140 fF feed-forward capacitor across the
-       divider's upper string; a faster comparator fall. WAKE now falls at 0.980, 0.985 and 0.959 V at tt,
-       ss_cold and ff_hot, still short of 1.00 V (signoff/pending). More share cost VREF's
-       settling at READY and the limiter's phase margin, and a 280 fF feed-forward capacitor broke the trim at fs.
+       charge that the mirror's gate and sources take on an edge; a 140 fF feed-forward capacitor
+       across the divider's upper string; a faster comparator fall, with a tail of four times
+       ICMP and a 1 by 1 um load whose mirror pole no longer holds the decision back; a
+       hysteresis segment of 4.4% of the string, which raises the falling threshold. WAKE now
+       falls at 1.029, 1.020 and 1.026 V at tt, ss_cold and ff_hot. More share cost VREF's settling at READY
+       and the limiter's phase margin, and a 280 fF feed-forward capacitor broke the trim at fs.
      - wakefall (wake_fall_vout, own row, every corner)
    * - 19
      - VREF overshoots on the RF start-up (0.89 V at tt, 0.96 V at ss_cold against 0.70 V) and
@@ -176,9 +178,10 @@ The findings are listed in order of severity.
      - Two start-up paths that each stop once the core conducts: the mirror's gate is pulled
        only until MN1 carries a few percent of its current, and NB is charged to a floor below
        its final level. The source resistors lie over an n-well on VOUT, and the ready timer's
-       capacitor is mostly a gate. VREF's error at READY is now 0.7, 0.6 and 4.3% at tt, ss_cold and
-       ff_hot, and t_wake 1.301, 1.820 and 0.949 us. At ff_hot two short WAKE pulses remain on the bursts
-       bench's stalls (signoff/pending, false_wake_bursts).
+       capacitor is mostly a gate. While READY is low the comparator's preamp is held in its
+       "below" state, so a reference that rises from below leaves no stale "above" decision
+       for READY to let through. VREF's error at READY is now 0.5, 1.2 and 3.5% at tt, ss_cold and ff_hot,
+       t_wake 1.311, 1.810 and 0.990 us, and the bursts bench's stalls give no WAKE pulse.
      - wake (vref_peak_pct, vref_ready_err_pct, vref_at_ready, own row), bursts, startup
    * - 20
      - The model's rate rules count normal operation as failures.

@@ -61,13 +61,15 @@ ones say so and stand in signoff/pending too.
 | WAKE pulsed high for 0.2 to 0.5 us with VOUT held at 1.00 V, below the window, about 0.2 us after a 2 us ramp from zero at ff_hot (27 and 70 C). It was first seen in the trim bench's start-up (one run of 69 in CI at commit 70e1d34, and 52 of 189 runs with the sub-bandgap reference, `signoff sim signoff/intwake.toml trim --corner tt,ss_cold,ff_hot --at temp=0,27,70 --samples 20` on the reference of commit 360de32, read from each run's ramp record). The bursts bench holds the case (a zero-state ramp to 1.00 V that stalls). | On a slow ramp at ff_hot the reference's start-up device MD (10 um) let go at about 40% of the core current, and the core then took about 1 us more to reach its final current, so VREF lagged VOUT. The ready timer's gate, an lvt nfet on VREF, opened at about 0.25 V of VREF there, and READY rose with VREF 0.14 V below the tap. A low VREF lowers the threshold, so a half-settled reference woke early instead of late. | MD is 5 um, so the start-up path pushes the core close to its final current, and XMRL is a regular nfet, which opens the timer at about 0.45 V of VREF at ff_hot. READY now rises with VREF 16 mV above the tap and climbing. Tried on the way, in scratch decks of the bursts and wake benches on the extracted core: a regular XMRL alone shortened the pulse to 0.26 us; a regular XMRL at L 6 um to 67 ns, but put the wake time at ss_cold over 2 us; MD at 1 um removed the pulse, but the core then overshot after a step and ref_startup at ss_cold rose to 1.35 us (limit 1 us), and 4 um gave 0.97 us. |
 | With the sub-bandgap reference, the bursts bench's stall at 1.12 V after a decay from 1.10 to 0.40 V gave two WAKE pulses at ss_cold, where the first reference gave none (`signoff sim signoff/intwake.toml bursts --corner ff_hot,ss_cold`, commit fbf6e33). | VREF holds above the timer's gate down to a VOUT of about 0.72 V, so the ready timer kept charging RD during the decay, to 0.46 V. The peak-hold reset fired only once VOUT fell below about 0.38 V at ss_cold, because PK sat 0.36 V below the peak and XMQ needs a threshold more, so RD was not emptied. On the next rise READY asserted as soon as VOUT/2 passed RD, before VREF had settled. | XMPK and XMQ are 4 um wide in place of 0.42 um. PK sits 0.28 V below the peak, XMQ empties RD at the bottom of the 0.7 V fall, and READY comes 0.5 us after VREF has settled. |
 | On the startup bench's 5 us ramp at ss_cold the reference current overshoots its final value by up to 5.9% while VOUT rises, and is within 5% of it only from 4.81 us, with VOUT at 1.150 V, against settling before 1.10 V (intwake architecture, section 4.6). With MD at 10 um it was within 5% from 4.46 us, at 1.068 V (`signoff sim signoff/intwake.toml startup --corner ss_cold`, in the CI run of commit 22e1463 and on commit 937d824). | The 5 um start-up device pushes the core close to its final current, and on a rising VOUT the core then runs above it. In the same deck at ss_cold with VREF recorded, VREF stands 31 mV above its final value at VOUT 1.10 V and 60 mV at the end of the ramp, and settles within 0.5 us once VOUT stops (32 mV at the end of the ramp with MD at 10 um, from below the final current). | Closed by the start-up paths of the next rows, which stop once the core conducts: the reference current on the ramp is within 5% by a VOUT of 0.97 to 1.01 V (startup bench, section 3.2 of the datasheet). |
-| After the RF stopped, WAKE fell only at a VOUT of 0.83 V at tt and stayed high through a 3 us gap at ss_cold (design review, finding 18). With the reference as it was, a 140 fF feed-forward capacitor across the divider's upper string and a faster comparator, WAKE fell at 0.962 V at tt, with VREF 70 mV under its settled value (`signoff sim signoff/intwake.toml wakefall --corner tt`, on the first wakefall bench with those two changes). | On a falling VOUT the reference's mirror gate PG and the sources move with VOUT, and the charge of every capacitance from them to a still node (MN2's drain junction and overlap, the output drains) comes out of MN2's current, so the whole mirror ran about 9% low. In a scratch deck of iref alone at tt with VOUT forced, MN2's drain took 155.6 nA and R1 164.9 nA at 1.08 V on a 0.7 V/us fall, against 169.4 and 170.6 nA on a 70 mV/us fall, and VREF read 0.642 against 0.673 V. | XCC from VOUT onto NS draws charge through MN2's channel and puts it back in the mirror; MN2's drain is the shared middle of two fingers. With XCC at 20 fF VREF tracked the fall in full, but see the rows below; at 10 fF it tracks about half. WAKE falls at 0.980, 0.985 and 0.959 V at tt, ss_cold and ff_hot (CI run of section 3 of the datasheet): still short of 1.00 V, open in signoff/pending. |
+| After the RF stopped, WAKE fell only at a VOUT of 0.83 V at tt and stayed high through a 3 us gap at ss_cold (design review, finding 18). With the reference as it was, a 140 fF feed-forward capacitor across the divider's upper string and a faster comparator, WAKE fell at 0.962 V at tt, with VREF 70 mV under its settled value (`signoff sim signoff/intwake.toml wakefall --corner tt`, on the first wakefall bench with those two changes). | On a falling VOUT the reference's mirror gate PG and the sources move with VOUT, and the charge of every capacitance from them to a still node (MN2's drain junction and overlap, the output drains) comes out of MN2's current, so the whole mirror ran about 9% low. In a scratch deck of iref alone at tt with VOUT forced, MN2's drain took 155.6 nA and R1 164.9 nA at 1.08 V on a 0.7 V/us fall, against 169.4 and 170.6 nA on a 70 mV/us fall, and VREF read 0.642 against 0.673 V. | XCC from VOUT onto NS draws charge through MN2's channel and puts it back in the mirror; MN2's drain is the shared middle of two fingers. With XCC at 20 fF VREF tracked the fall in full, but see the rows below; at 10 fF it tracks about half. WAKE then fell at 0.980, 0.985 and 0.959 V at tt, ss_cold and ff_hot (CI run of commit 5331a8b), still short of 1.00 V; the comparator's load closed the rest (row on the 2 by 2 um load below). |
 | With XCC in place the reference still overshot on a rise (0.96 V on a 1.5 V/us rise in the scratch deck), because the start-up device MS held PG at VSS until NB neared its final level, and the core ran at 1.8 times its final current meanwhile. | One release signal, NB, served both start-up paths, and NB, with 0.5 pF of gate, is the last node of the core to settle. | Two start-up nodes: SY, released by MDY (80 times MN1's W/L) as soon as MN1 conducts a few percent, gates the PG pull-down; SX, released by MD at half MN1's width, gates the charge of NB from VOUT through XMSP (gate on VSS) and XMSB, a floor below NB's final level. Tried on the way, in scratch decks of iref alone: NB charged alone with no PG pull-down left the core at 3% of its current for 1 us (VREF 0.01 V at 1.2 us on the 1.5 V/us rise); with the source resistors still over the substrate, MDY at 5 or 7 um, MD at 0.6 or 0.42 um and XCC at 10 fF each seemed to break the slow ramp, which the substrate terminal did instead (row below); 0.5 pF across each source resistor slowed ref_startup to 3.0 us at tt. |
-| With the new start-up, the source resistors over the substrate and 20 fF in XCC, the ff_hot corner missed three rows: WAKE pulsed once on the bursts bench's zero-state ramp that stalls at 1.00 V, VREF was 6.5% under its settled value when READY rose, and WAKE fell at a VOUT of 0.98 V after the RF stopped; at ss_cold t_wake was 2.41 us and ref_startup 1.03 us, and limiter_pm at tt 39.5 degrees (CI run of commit 0ee35cb). | Three causes. The source resistors' capacitance to the substrate drew on the output branches while VOUT rose, so IREP and ICMP lagged a ramp and READY came late at ss_cold. XCC holds the core back on a rise as it helps on a fall, so at ff_hot, where the start-up clamp holds VOUT still from 0.8 us, the core settled its last 5% after READY. And XCC puts VREF's answer to VOUT in the limiter's loop. | The resistors lie over an n-well on VOUT; XCC is 10 fF; RD's capacitor is mostly a regular nfet's gate, whose capacitance follows the threshold and so narrows the ready timer's spread over the corners. t_wake is 1.301, 1.820 and 0.949 us at tt, ss_cold and ff_hot, VREF's error at READY 0.7, 0.6 and 4.3%, ref_startup at most 0.73 us and limiter_pm at least 51.9 degrees (CI run of section 3 of the datasheet). Tried on the way, in the wake, wakefall and bursts benches: XCC through 4 Mohm kept the phase margin but let WAKE fall at 0.96 V at ff_hot; no XCC with a 280 fF feed-forward capacitor gave 0.99 V there; a stronger start-up (MDY at 5 um) overshot by 14% at ss_cold and left the ramp settling at 1.14 V. |
-| With the new start-up and the source resistors over VOUT's n-well, the bursts bench at ff_hot gives two WAKE pulses: one on the stall at 1.12 V after a decay and one on the zero-state ramp that stalls at 1.00 V (bursts bench at ff_hot with each variant below, and the CI run of section 3 of the datasheet). | READY rises while VREF, which now approaches from below, is a few percent under its settled value, and the tap stands just under VREF. In a copy of the ramp deck with the comparator's nodes saved (280 fF lead), READY rose with the tap at 0.602 V and VREF at 0.608 V, 5% under settled, and the tap still settling from its lead. With the resistors over the substrate, whose lag delayed READY, the stall gave no pulse (pre-release run at ff_hot on commit 0ee35cb). | Open, in signoff/pending. Tried: no feed-forward capacitor removed the stall's pulse but not the ramp's, and WAKE then fell at 0.76 V at ff_hot; a 100 fF and a 280 fF feed-forward capacitor kept both pulses; 4 to 5 fF more on RD, which delays READY by 0.05 to 0.07 us at ff_hot, kept both pulses. |
+| With the new start-up, the source resistors over the substrate and 20 fF in XCC, the ff_hot corner missed three rows: WAKE pulsed once on the bursts bench's zero-state ramp that stalls at 1.00 V, VREF was 6.5% under its settled value when READY rose, and WAKE fell at a VOUT of 0.98 V after the RF stopped; at ss_cold t_wake was 2.41 us and ref_startup 1.03 us, and limiter_pm at tt 39.5 degrees (CI run of commit 0ee35cb). | Three causes. The source resistors' capacitance to the substrate drew on the output branches while VOUT rose, so IREP and ICMP lagged a ramp and READY came late at ss_cold. XCC holds the core back on a rise as it helps on a fall, so at ff_hot, where the start-up clamp holds VOUT still from 0.8 us, the core settled its last 5% after READY. And XCC puts VREF's answer to VOUT in the limiter's loop. | The resistors lie over an n-well on VOUT; XCC is 10 fF; RD's capacitor is mostly a regular nfet's gate, whose capacitance follows the threshold and so narrows the ready timer's spread over the corners. t_wake is 1.301, 1.820 and 0.949 us at tt, ss_cold and ff_hot, VREF's error at READY 0.7, 0.6 and 4.3%, ref_startup at most 0.73 us and limiter_pm at least 51.9 degrees (CI run of commit 5331a8b). Tried on the way, in the wake, wakefall and bursts benches: XCC through 4 Mohm kept the phase margin but let WAKE fall at 0.96 V at ff_hot; no XCC with a 280 fF feed-forward capacitor gave 0.99 V there; a stronger start-up (MDY at 5 um) overshot by 14% at ss_cold and left the ramp settling at 1.14 V. |
+| With the new start-up and the source resistors over VOUT's n-well, the bursts bench at ff_hot gives two WAKE pulses: one on the stall at 1.12 V after a decay and one on the zero-state ramp that stalls at 1.00 V (bursts bench at ff_hot with each variant below, and the CI run of commit 5331a8b). | READY rises while VREF, which now approaches from below, is a few percent under its settled value, and the tap stands just under VREF. In a copy of the ramp deck with the comparator's nodes saved (280 fF feed-forward capacitor), READY rose with the tap at 0.602 V and VREF at 0.608 V, 5% under settled, and the tap still settling from its feed-forward step. With the resistors over the substrate, whose lag delayed READY, the stall gave no pulse (pre-release run at ff_hot on commit 0ee35cb). | Closed by holding the comparator's decision low until READY (row on the stale preamp state below). Tried first: no feed-forward capacitor removed the stall's pulse but not the ramp's, and WAKE then fell at 0.76 V at ff_hot; a 100 fF and a 280 fF feed-forward capacitor kept both pulses; 4 to 5 fF more on RD, which delays READY by 0.05 to 0.07 us at ff_hot, kept both pulses. |
+| On the bursts bench at ff_hot the two WAKE pulses lasted 40 and 32 ns, at 1.18 us with VOUT at 1.03 V on the stall's first rise and at 2.28 us with VOUT at 0.99 V on the zero-state ramp (CI run of commit 5331a8b). | In a copy of the ramp deck with the comparator's nodes saved, VREF passed the tap (0.581 V) at 2.21 us, and READY rose at 2.275 us with VREF 18 mV above the tap and PA still 0.24 V above its "below" level: the preamp had stood in its "above" state while VREF rose from below, and took some 0.1 us to slew back, and READY came inside that time. | XMF ties PA to the tail node TL while READY is low, so the comparator leaves every start-up from its "below" state. Both pulses are gone at ff_hot and none appear at ss_cold, and t_wake moves by +0.010, -0.011 and +0.040 us at tt, ss_cold and ff_hot (bursts and wake benches on a copy of commit e5f7198 with this change and the two rows below). XMF to VSS also removed the pulses, but it pulled the pair's sources down with PA, XM2's gate on VREF went into strong inversion, and at ss_cold READY came 0.09 us later and t_wake was 2.05 us. |
+| WAKE fell at a VOUT of 0.959 V at ff_hot after the RF stopped (0.980 and 0.985 V at tt and ss_cold, CI run of commit 5331a8b), against 1.00 V. | In a copy of the wakefall deck at ff_hot with the comparator's nodes saved, VOUT fell at about 1 V/us (4 pF against the 2 uA load and the macro's own current). The tap crossed VREF at a VOUT of 1.067 V, 58 mV under the static falling threshold of 1.125 V, because VREF sagged from 0.699 to 0.647 V, and WAKE fell 115 ns later. PA took 95 ns of that to slew from VOUT - 0.12 V down to XM5's trip near VOUT - 0.36 V: on a falling tap only XM2's half of the signal reaches PA at once, and the mirror's half waits on PD, whose pole is the 2 Mohm degeneration against the gates of the 2 by 2 um loads. | Loads of 1 by 1 um, a quarter of the gate on PD, and a hysteresis segment of 4.4% of the string in place of 5.5%, which raises the falling threshold by some 19 mV. WAKE falls at 1.029, 1.020 and 1.026 V at tt, ss_cold and ff_hot (wakefall bench on a copy of commit e5f7198 with these changes and XMF), and the hysteresis is 57.7 mV or more (trim bench, same copy). Tried on the way at ff_hot: in the saved deck at code 8, XM5 at twice and at half its width gave 0.960 and 0.953 V, XCC at about 15 fF 0.966 V; in the wakefall bench, the shorter segment alone (with XMF to VSS) gave 0.979 V, the 1 by 1 um loads alone 1.0065 V, and loads of 1 by 2 um with the shorter segment 1.009 V; XMT at six times XMB (100 nA more) with the shorter segment gave 1.030 V, but the trim moved to code 6 and the falling threshold read 1.184 V, which was not traced further. |
 | After the comparator's tail was doubled and its second-stage pfet shortened (for a faster fall), `make trim-span` needed code 3 at fs (untrimmed 1.281 V) and ran out of codes at 3 sigma. | The tail and the second stage set a systematic offset through pfet against nfet strength; each change alone moved fs to 1.239 and 1.221 V (trim at fs on copies with one change each). | XM5 as before and XM6 twice XMB, matched to the doubled tail: fs needs code 6 (1.219 V). |
 | With the divider's feed-forward capacitor at 280 fF, which brought WAKE's fall above 1.00 V at every corner (1.028, 1.042 and 1.0005 V at tt, ss_cold and ff_hot), the trim at fs ended at code 8 with a rising threshold of 1.2177 V, against code 6 and 1.1871 V with 140 fF (`make trim-span` on commit ee13286, and a trim at fs on a copy with only that capacitor at 140 fF). At 200 fF WAKE fell at 1.009, 1.020 and 0.985 V, and the trim at ss_passives_low ended at code 8 with 1.2151 V, against code 7 and 1.1999 V with 140 fF (`make trim-span` and the wakefall bench on a copy of commit f81a43e with only that capacitor changed). The bursts bench at ff_hot gave two WAKE pulses with either. | Not found in full. The search kept a bit whose rising threshold lies above 1.20 V, so WAKE was read high in that trial: a feed-forward capacitor that large holds TAP away from its string share for some 0.5 us after each change of code or of HYS, and once WAKE is up the hysteresis keeps it there. The same feed-forward capacitor reads the tap high after a rise, at the stalls of the bursts bench. | The feed-forward capacitor is back at 140 fF, and WAKE's fall rests on the reference's charge share and the comparator (open, signoff/pending). |
-| A capacitive share across every segment of the divider string, each capacitor in proportion to 1/R of its segment, left the tap's high-frequency share about 4% off its DC share, and the tap then crept back over about 1 us after a fall (scratch deck of the divider with VOUT forced). | The switch tree and the hysteresis segment load the taps unequally, so no set of segment capacitors matches the string at every code. | One lead capacitor from VOUT to TAP (XCFF, 140 fF), which cancels the comparator's input load on TAP and leads by about 30 ns. |
+| A capacitive share across every segment of the divider string, each capacitor in proportion to 1/R of its segment, left the tap's high-frequency share about 4% off its DC share, and the tap then crept back over about 1 us after a fall (scratch deck of the divider with VOUT forced). | The switch tree and the hysteresis segment load the taps unequally, so no set of segment capacitors matches the string at every code. | One feed-forward capacitor from VOUT to TAP (XCFF, 140 fF), which cancels the comparator's input load on TAP and leads by about 30 ns. |
 | READY came early after a burst at ff_hot (timer node left at 0.29 V). | The peak-hold capacitor bled away before the timer node emptied. | A larger peak-hold capacitor. |
 | An lvt XMGP in the limiter leaked 0.53 uA at 1.45 V at ff_hot. | Low threshold at the fast hot corner. | Reverted to a regular pfet. |
 
