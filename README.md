@@ -32,7 +32,7 @@ The cells are listed in the table below, one file each under cells/.
 | iref | VOUT VREF IREP ICMP ILIM VSS | degenerated beta-multiplier reference with start-up, VREF near 0.69 V and three current outputs |
 | limiter | VOUT VREF ILIM READY VSS | regulating clamp referred to VREF, start-up clamp while READY is low, fast path while READY is high |
 | divider | VOUT TAP TRIM3 TRIM2 TRIM1 TRIM0 HYS VSS | 6 Mohm res_xhigh_po string, 16 taps through a switch tree, hysteresis segment |
-| wakecmp | VOUT INP INM ICMP TRST WAKE HYS READY VSS | preamp, output stage and time-qualified READY |
+| wakecmp | VOUT INP INM ICMP TRST WAKE HYS READY VSS | preamp held in its "below" state until READY, output stage and time-qualified READY |
 | cstore | VOUT VSS | 4 pF of MIM |
 
 cells/intwake.spice wires the leaves with their inter-block wire loads. rtl/trim_sar.sv is the
@@ -54,7 +54,7 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 ## 3. Results
 
 Every figure below comes from one run of `.ci/run` (which calls `signoff run` on each
-configuration in signoff/) on a fresh clone of commit 5331a8b with an empty HOME, on the
+configuration in signoff/) on a fresh clone of commit f94d924 with an empty HOME, on the
 machine's eight cores, with the three corners tt, ss_cold and ff_hot, unless it names another run. The core (rectifier,
 replica and follower) is drawn, and every whole-macro bench runs its extracted netlist with
 capacitance (section 6). The reference, limiter, divider, comparator and storage capacitor are
@@ -65,17 +65,17 @@ over the corners and the corner where it lies.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | met |
-| t_wake, RF on at -10 dBm to WAKE (us, extracted core) | at most 2 | 1.820 | ss_cold (tt 1.301, ff_hot 0.949) | met |
+| t_wake, RF on at -10 dBm to WAKE (us, extracted core) | at most 2 | 1.810 | ss_cold (tt 1.311, ff_hot 0.990) | met |
 | wake_clean, early WAKE pulses (extracted core) | 0 | 0 | every corner | met |
-| vout_m10dbm, output at -10 dBm into 2 uA (V, extracted core) | at least 1.35 | 1.410 | ff_hot (tt 1.539, ss_cold 1.645) | met |
+| vout_m10dbm, output at -10 dBm into 2 uA (V, extracted core) | at least 1.35 | 1.411 | ff_hot (tt 1.539, ss_cold 1.645) | met |
 | comp_benefit, compensated over grounded current | at least 1.3 | 1.128 | tt | out of reach |
-| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.180 to 1.205 | corners, 0 to 70 C | met |
-| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.166 to 1.222 | tt, 0 to 70 C | met |
-| vth_untrimmed, code 8 (V, reported) | none | 1.180 to 1.205 | corners, 0 to 70 C | measured |
-| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.154 to 1.226 | tt, 0 to 70 C | measured |
-| hysteresis (mV) | at least 50 | 74.0 | ff_hot 27 C | met |
+| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.179 to 1.205 | corners, 0 to 70 C | met |
+| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.162 to 1.219 | tt, 0 to 70 C | met |
+| vth_untrimmed, code 8 (V, reported) | none | 1.179 to 1.205 | corners, 0 to 70 C | measured |
+| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.140 to 1.230 | tt, 0 to 70 C | measured |
+| hysteresis (mV) | at least 50 | 57.7 | ff_hot 27 C | met |
 | limiter, highest output at 0 dBm (V) | at most 1.95 | 1.755 | ss_cold | met |
-| own_current at 1.20 V (uA) | at most 1.8 | 1.650 | tt | met |
+| own_current at 1.20 V (uA) | at most 1.8 | 1.648 | tt | met |
 | model_startup (%) | at most 15 | none | tt | not built |
 | follower_pm (deg) | at least 60 | 91.6 | ss_cold | met |
 | ref_startup (us) | at most 1.0 | 0.730 | ss_cold | met |
@@ -90,14 +90,14 @@ The project's own rows, from the design review, are listed next.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| false_wake_bursts, WAKE edges below the trimmed window | 0 | 1 | ff_hot (0 at ss_cold) | missed |
-| wake_fall_vout, VOUT when WAKE falls after the RF stops (V, extracted core) | at least 1.00 | 0.959 | ff_hot (tt 0.980, ss_cold 0.985) | missed |
-| vref_at_ready, VREF's error when READY rises (%, extracted core) | at most 5 | 4.3 | ff_hot (tt 0.7, ss_cold 0.6) | met |
+| false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold and ff_hot | met |
+| wake_fall_vout, VOUT when WAKE falls after the RF stops (V, extracted core) | at least 1.00 | 1.020 | ss_cold (tt 1.029, ff_hot 1.026) | met |
+| vref_at_ready, VREF's error when READY rises (%, extracted core) | at most 5 | 3.5 | ff_hot (tt 0.5, ss_cold 1.2) | met |
 | pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | out of reach |
 | device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.923 | ss_cold | met |
 | limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.753 | ss_cold | met |
 | limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.526 | ff_hot | met |
-| limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.743 | ss_cold | met |
+| limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.738 | ss_cold | met |
 | limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.827 | tt | met |
 | startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.608 | ff_hot | met |
 | startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | met |
@@ -107,13 +107,16 @@ The project's own rows, from the design review, are listed next.
 
 The planted faults (the limiter sense-divider swap, the logic range-flag slip and the replica
 drawn at L 0.18 um) were all caught. The run ended SIGNOFF PASS for rect, replica and follower
-and SIGNOFF OPEN for intwake, and its wall time was 824 s.
+and SIGNOFF OPEN for intwake, and its wall time was 1,208 s.
 
-The bursts bench at ff_hot gives one WAKE pulse on the stall at 1.12 V after a decay from 1.10
-to 0.40 V and one on the zero-state ramp to 1.00 V that stalls, and none at ss_cold (section 3.8).
-In its burst train at ff_hot, where VOUT falls to 0.125 V in the last gap, READY rises on the third
-burst with VREF still 75% short of settled (vref_ready_err_pct), and the train gives no false
-wake. The limit bench stops at 4.5 us, while VOUT is still rising on the start-up clamp's release,
+vth_trimmed_mismatch keeps only 1.8 mV at its low end (tt, 0 C, mean less 3 sigma of 20
+samples); with the comparator's 2 by 2 um load it kept 6.4 mV (CI run of commit 5331a8b), and
+the trim span's margin fell the same way (section 3.3). The 1 by 1 um load is what WAKE's fall
+needs (section 3.8).
+
+The bursts bench gives no WAKE pulse at ss_cold or ff_hot, on the stall at 1.12 V after a decay
+from 1.10 to 0.40 V, on the zero-state ramp to 1.00 V that stalls, or in the burst train (section
+3.8, which also reads the train's vref_ready_err_pct of 74.6% at ff_hot). The limit bench stops at 4.5 us, while VOUT is still rising on the start-up clamp's release,
 so the handover at the full 0 dBm current is judged by limiter_handover in limdc, which forces
 200 uA.
 
@@ -126,17 +129,18 @@ read as logic levels of VOUT. The start-up clamp's holding level is VOUT average
 
 | Corner | Code | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VOUT at READY (V) | Start-up clamp hold (V) | VOUT at 6 us (V) | VREF (V) | VREF peak (%) | VREF error at READY (%) | VB (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 8 | 0.666 | 1.300 | 1.301 | 1.493 | 1.518 | 1.539 | 0.702 | 1.8 | 0.7 | 0.356 |
-| ss_cold | 8 | 0.758 | 1.820 | 1.820 | 1.623 | 1.640 | 1.645 | 0.700 | 6.1 | 0.6 | 0.436 |
-| ff_hot  | 8 | 0.585 | 0.949 | 0.949 | 1.318 | 1.352 | 1.410 | 0.702 | 0.2 | 4.3 | 0.250 |
+| tt      | 8 | 0.668 | 1.274 | 1.311 | 1.489 | 1.518 | 1.539 | 0.702 | 1.4 | 0.5 | 0.356 |
+| ss_cold | 8 | 0.758 | 1.788 | 1.810 | 1.623 | 1.640 | 1.645 | 0.700 | 5.6 | 1.2 | 0.436 |
+| ff_hot  | 8 | 0.585 | 0.931 | 0.990 | 1.326 | 1.352 | 1.411 | 0.702 | 0.2 | 3.5 | 0.250 |
 
 VREF peak is VREF's largest excursion above its settled value and VREF error at READY its
-distance from it when READY rises. READY now sets the wake time at every corner, and WAKE follows
-it within 1 ns. Against the CI run of commit 7c2f6e2 (1.313, 1.803 and 1.158 us at tt, ss_cold
-and ff_hot, with VREF 17% high at READY at tt) the wake time changes by -0.012, +0.017 and
--0.209 us: at ff_hot WAKE no longer waits for an overshooting reference, and at ss_cold the
-margin to 2 us is 0.18 us, 0.02 us less than before. The ready timer sets these times (section
-3.8). At ff_hot VOUT is held near 1.35 V by the start-up clamp until its release after READY, so
+distance from it when READY rises. READY sets the wake time at every corner. WAKE follows it by
+37, 22 and 59 ns at tt, ss_cold and ff_hot, the comparator's decision from its held "below"
+state (section 3.8); in the CI run of commit 5331a8b, with no hold, it followed within 1 ns.
+Against the CI run of commit 7c2f6e2 (1.313, 1.803 and 1.158 us at tt, ss_cold and ff_hot, with
+VREF 17% high at READY at tt) the wake time changes by -0.002, +0.007 and -0.168 us: at ff_hot
+WAKE no longer waits for an overshooting reference, and at ss_cold the margin to 2 us is
+0.19 us, 0.01 us less than before. The ready timer sets these times (section 3.8). At ff_hot VOUT is held near 1.35 V by the start-up clamp until its release after READY, so
 vout_m10dbm there is read on a rising output.
 
 ### 3.2 Gate RC and reference start-up
@@ -157,7 +161,7 @@ The p-well and deep n-well diodes of the rectifier move the wake bench by little
 t_wake was 1.411 us and VOUT 1.559 V at tt, and without them 1.406 us and 1.552 V
 (`signoff sim signoff/intwake.toml wake --corner tt` on commit db47868, once as committed and
 once with the rectifier's XJ diodes removed). The drawn rectifier no longer carries them, since
-Magic does not extract them. The limit bench's p-well forward bias (up to 0.761 V at 0 dBm and
+Magic does not extract them. The limit bench's p-well forward bias (up to 0.758 V at 0 dBm and
 0.686 V at -10 dBm, at ss_cold in the CI run) is therefore read from node voltages with no
 junction to clamp it. The settled stage-1 minimum at 0 dBm is -0.359 to -0.418 V.
 
@@ -194,37 +198,35 @@ threshold 1.1900 V, hysteresis 82.1 mV.
 The first reference carried the lvt nfet threshold in VREF, which put the untrimmed threshold at
 1.131 V at sf and 1.262 V at fs (codes 13 and 4) and left no room for mismatch. The wake
 reference is now a sub-bandgap sum of a pnp's VEB and the PTAT current, which cut VREF's corner
-moves from about 37 mV to 12 mV. `make trim-span` (commit 5331a8b, schematic, 27 C) gave the
-codes below, with 20 mismatch samples at ff_passives_high, the crossing farthest from 1.20 V.
+moves from about 37 mV to 12 mV. `make trim-span` (commit f94d924, fresh clone, schematic, 27 C)
+gave the codes below, with 20 mismatch samples at ff_passives_high, the crossing farthest from
+1.20 V.
 
 | Corner | Code | Untrimmed threshold (V) | Trimmed rising threshold (V) | Hysteresis (mV) | Codes to spare at 3 sigma (low, high) |
 |---|---|---|---|---|---|
-| sf               | 9 | 1.1782 | 1.1935 | 75.4 | 6.1, 3.1 |
-| fs               | 6 | 1.2193 | 1.1871 | 76.0 | 3.1, 6.1 |
-| ss_passives_low  | 7 | 1.2161 | 1.1999 | 77.9 | 4.1, 5.1 |
-| ff_passives_high | 9 | 1.1776 | 1.1930 | 74.2 | 6.1, 3.1 |
+| sf               | 9 | 1.1769 | 1.1927 | 61.4 | 5.6, 2.6 |
+| fs               | 6 | 1.2194 | 1.1868 | 58.5 | 2.6, 5.6 |
+| ss_passives_low  | 7 | 1.2155 | 1.1996 | 62.2 | 3.6, 4.6 |
+| ff_passives_high | 9 | 1.1767 | 1.1922 | 58.2 | 5.6, 2.6 |
 
-Over the 20 samples the untrimmed threshold has a mean of 1.1791 V and a sigma of 10.2 mV
-(1.92 codes at 3 sigma), the codes run from 8 to 10, and no search ended with range_error. The
-trimmed rising threshold is 1.178 to 1.206 V at mean +- 3 sigma. Every crossing thus keeps at
-least 3.1 codes to spare at each end. Which corners move the pnp's VEB is stated in section 3.7:
-the passives crossings of this span move it, sf and fs do not.
+Over the 20 samples the untrimmed threshold has a mean of 1.1740 V and a sigma of 13.0 mV
+(2.44 codes at 3 sigma), the codes run from 8 to 11, and no search ended with range_error. The
+trimmed rising threshold is 1.179 to 1.207 V at mean +- 3 sigma. Every crossing thus keeps at
+least 2.6 codes to spare at each end. The sigma was 10.2 mV with the comparator's 2 by 2 um load
+(`make trim-span`, commit 5331a8b), which left 3.1 codes to spare; the 1 by 1 um load that WAKE's
+fall needs (section 3.8) costs the difference. Which corners move the pnp's VEB is stated in
+section 3.7: the passives crossings of this span move it, sf and fs do not.
 
 ### 3.4 CPU time
 
-The CI run of section 3 (commit 5331a8b, fresh clone, empty HOME, on all eight cores, timed with
-`/usr/bin/time -v`) took 824 s of wall time and 5,880 s of user and 55 s of system CPU time,
-98.9 CPU-minutes in all, with signoff running eight runs at once. Every ngspice run keeps one
+The CI run of section 3 (commit f94d924, fresh clone, empty HOME, on all eight cores, timed with
+`/usr/bin/time -v`) took 1,208 s of wall time and 8,476 s of user and 83 s of system CPU time,
+142.7 CPU-minutes in all, with signoff running eight runs at once. Every ngspice run keeps one
 thread (`set num_threads=1`, since ngspice's OpenMP took two threads by default) with KLU as its
-solver. The wakefall bench (3 runs) is new in this run. CPU time per run has grown when more
-runs shared the machine (below), so a two-core run, which was not made for this commit, is
-expected to take less; the two-core run of commit 7c2f6e2 took 64.4 CPU-minutes without
-wakefall, against about 130 in Architecture, section 8. The
-split per bench was not measured in this run: with eight runs at once, the span between each
-run's first and last file, which gave the split before, sums to 359 minutes, over three times
-the CPU time, because the runs wait on each other. The last two-core split (commit 7c2f6e2) was
-trim 23.1, wake 9.7, bursts 8.9, limstep 7.5, limit 7.0, pce 2.5, sens 2.1 and flow 2.0 minutes,
-and under a minute for the rest.
+solver. The same count on the same circuits has moved a long way with eight runs at once: 98.9
+CPU-minutes in the CI run of commit 5331a8b and 123.8 in that of commit e5f7198, which changed
+only documents. A run on two cores gives the figure that Architecture, section 8 plans for
+(about 130 CPU-minutes, under 120 minutes of wall time), and none was made of this commit.
 
 The drawn cells' DRC, LVS, extraction and rows took under 30 s of wall time together (their
 reports). The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526,
@@ -243,12 +245,9 @@ powers of both rectifiers on every run, 14.85 and 4.34 uW compensated against 13
 pump_node_min is recorded as out of reach with three attempt records too: during start-up VB is
 still 0 V, so the stage-1 node clamps near -0.7 V at 0 dBm, and the best attempt, a native-diode
 gate pump from the pump node (-0.343 V at tt on the rectifier's schematic), stopped the rectifier
-at -10 dBm, because a gate bias drawn from the RF grows at every power. Two rows of the
-project's own are missed (section 3.8), each with its best figure in signoff/pending:
-wake_fall_vout, where WAKE now falls some 20 to 40 mV of VOUT below 1.00 V, and false_wake_bursts,
-with two short WAKE pulses at ff_hot. Neither has three recorded attempts of its own yet; the
-variants tried are in the design failures list, section 3. The Python model and its planted fault are not
-built yet.
+at -10 dBm, because a gate bias drawn from the RF grows at every power. The Python model and
+its planted fault are not built yet. Every other row of the specification and of the project's
+own is met in the CI run.
 
 ### 3.6 Trim shares
 
@@ -258,8 +257,8 @@ gain of 20 and 0.5 V of compliance). The trim bench prints VOUT at the pin avera
 search, vout_trim_v, which was 1.1999 V at every trim in the CI run of section 3, and 1.1999 V at every crossing of
 `make trim-span` (section 3.3). The 1.5 mV that the own current dropped in the 1 kohm therefore
 leaves the error budget (Architecture, section 4.3), and the one-sided quantisation is the code
-step alone: 15.3 to 16.2 mV in the trim span run (untrimmed less trimmed threshold over the
-codes moved), within the 17 mV of quantisation share and margin.
+step alone: 15.5 to 16.3 mV in the trim span run of section 3.3 (untrimmed less trimmed threshold
+over the codes moved), within the 17 mV of quantisation share and margin.
 
 ### 3.7 Reference as built
 
@@ -290,35 +289,60 @@ crossing the trimmed falling threshold (vth_fall_v, from slow ramps) to the WAKE
 
 | Corner | Code | Falling threshold (V) | VOUT when the RF stops (V) | VOUT when WAKE falls (V) | Fall delay (us) | VREF at the fall (V) | TAP at the fall (V) |
 |---|---|---|---|---|---|---|---|
-| tt      | 8 | 1.118 | 1.513 | 0.980 | 0.201 | 0.618 | 0.586 |
-| ss_cold | 8 | 1.102 | 1.635 | 0.985 | 0.222 | 0.597 | 0.578 |
-| ff_hot  | 8 | 1.125 | 1.346 | 0.959 | 0.174 | 0.607 | 0.578 |
+| tt      | 8 | 1.133 | 1.519 | 1.029 | 0.147 | 0.630 | 0.606 |
+| ss_cold | 8 | 1.117 | 1.639 | 1.020 | 0.176 | 0.608 | 0.588 |
+| ff_hot  | 8 | 1.144 | 1.350 | 1.026 | 0.117 | 0.629 | 0.611 |
 
 The landed design let WAKE fall at 0.818 V at tt and 0.761 V at ff_hot, and at ss_cold not at all
-before VOUT reached 0.70 V (the wakefall bench on the circuits of commit 6def2f0). Three changes bring the fall to
-within some 40 mV of 1.00 V. The reference's mirror gate and sources move with VOUT, and the
-charge of every capacitance from them to a still node came out of MN2's current, so on a
-0.7 V/us fall the mirror ran about 9% low; XCC, about 10 fF from VOUT onto NS, draws charge
-through MN2's channel and puts about half of it back. A 140 fF feed-forward capacitor from VOUT to TAP cancels the
-comparator's input load on the tap, and the comparator's doubled tail shortens its fall. The
-rest is open (signoff/pending, wake_fall_vout), and the trade is recorded in the design failures list:
-20 fF in XCC let WAKE fall at 1.007 and 1.032 V at tt and ss_cold but left VREF 6.7% low at READY
-at ff_hot and the limiter's light-clamp margin at 46 degrees at tt; a 280 fF feed-forward capacitor gave 1.000 V or
-more at every corner but broke the trim at fs (code 8 at a threshold of 1.218 V) and read the tap
-high after rises; 200 fF gave 1.009, 1.020 and 0.985 V and broke the trim at ss_passives_low (`signoff sim` runs of the wakefall and wake benches and `make trim-span` on commit
-ee13286 and f81a43e and on copies of them with one change each).
+before VOUT reached 0.70 V (the wakefall bench on the circuits of commit 6def2f0). After the RF
+stops VOUT falls at about 1 V/us (4 pF against the 2 uA load and the macro's own current), so
+WAKE has some 0.12 us from the falling threshold to 1.00 V. Five changes bring the fall above
+1.00 V at every corner:
 
-The reference's two start-up paths now stop once the core conducts: the mirror's gate is pulled
+- The reference's mirror gate and sources move with VOUT, and the charge of every capacitance
+  from them to a still node came out of MN2's current, so on a 0.7 V/us fall the mirror ran
+  about 9% low. XCC, about 10 fF from VOUT onto NS, draws charge through MN2's channel and puts
+  about half of it back.
+- A 140 fF feed-forward capacitor from VOUT to TAP cancels the comparator's input load on the tap.
+- The comparator's tail is four times ICMP.
+- The comparator's load pfets are 1 by 1 um instead of 2 by 2 um. On a falling tap only XM2's
+  half of the signal reaches PA at once, and the mirror's half waits on PD, whose pole is the
+  2 Mohm degeneration against the loads' gates. With the larger load, in a copy of the wakefall
+  deck at ff_hot with the comparator's nodes saved (commit e5f7198), the tap crossed VREF at a
+  VOUT of 1.067 V, 58 mV under the falling threshold as VREF sagged, and WAKE fell 115 ns later,
+  95 ns of it in PA's slew to the second stage's trip.
+- The hysteresis segment is 4.4% of the string instead of 5.5%, which raises the falling
+  threshold by some 19 mV; the hysteresis is 57.7 mV or more (section 3).
+
+Tried on the way and recorded in the design failures list: 20 fF in XCC let WAKE fall at 1.007
+and 1.032 V at tt and ss_cold but left VREF 6.7% low at READY at ff_hot and the limiter's
+light-clamp margin at 46 degrees at tt; a 280 fF feed-forward capacitor gave 1.000 V or more at
+every corner but broke the trim at fs (code 8 at a threshold of 1.218 V) and read the tap high
+after rises; 200 fF gave 1.009, 1.020 and 0.985 V and broke the trim at ss_passives_low
+(`signoff sim` runs of the wakefall and wake benches and `make trim-span` on commit ee13286 and
+f81a43e and on copies of them with one change each). The 1 by 1 um load alone gave 1.0065 V at
+ff_hot, and with the shorter segment 1.026 V (wakefall bench on copies of commit e5f7198).
+
+The reference's two start-up paths stop once the core conducts: the mirror's gate is pulled
 down only until MN1 carries a few percent of its current, and NB is charged from VOUT to a floor
 below its final level, from which the loop settles the rest. VREF's largest excursion from its
-settled value on the RF start-up is at most 6.1%, at ss_cold and before READY (it reached 0.89 V at tt and 0.96 V at ss_cold before,
-design review, finding 19), and its error when READY rises is within 5% at every corner (section
-3.1). The ready timer's capacitor is now mostly a regular nfet's gate, whose capacitance follows
-the threshold, so READY comes earlier at ss_cold and a little later at ff_hot than with a MIM.
-At ff_hot the bursts bench still gives two short WAKE pulses, on the stall at 1.12 V after a
-decay and on the zero-state ramp that stalls at 1.00 V (signoff/pending, false_wake_bursts):
-READY rises there while VREF, which approaches from below, is a few percent short and the tap
-stands just under it.
+settled value on the RF start-up is at most 5.6%, at ss_cold and 0.5 us before READY (it reached 0.89 V at tt and 0.96 V at ss_cold
+before, design review, finding 19), and its error when READY rises is within 5% at every corner
+(section 3.1). The ready timer's capacitor is mostly a regular nfet's gate, whose capacitance
+follows the threshold, so READY comes earlier at ss_cold and a little later at ff_hot than with
+a MIM.
+
+Because VREF now approaches its settled value from below, the comparator's preamp stood in its
+"above" state during each start-up until VREF passed the tap, and took some 0.1 us to slew back.
+At ff_hot READY rose inside that time on the bursts bench's two stalls, and WAKE pulsed for 30 to
+40 ns at a VOUT of 1.00 to 1.03 V (CI run of commit 5331a8b). While READY is low the preamp's
+output PA is now tied to its tail node, the "below" state, so the comparator leaves every
+start-up with WAKE low and decides "above" only once READY is up: the bursts bench gives no
+WAKE pulse at ss_cold or ff_hot, and WAKE follows READY by 22 to 59 ns (section 3.1). In the burst
+train at ff_hot VOUT falls to 0.12 V in the last gap, and READY's output node, left near 0.35 V,
+reads high against that collapsed VOUT; the bench takes this as a READY rise with VREF 74.6%
+short (vref_ready_err_pct), while READY's own rise on the third burst comes at 7.723 us with VREF
+4.2% short. The train gives no false wake.
 
 ## 4. Set-up
 

@@ -65,10 +65,10 @@ ones say so and stand in signoff/pending too.
 | With XCC in place the reference still overshot on a rise (0.96 V on a 1.5 V/us rise in the scratch deck), because the start-up device MS held PG at VSS until NB neared its final level, and the core ran at 1.8 times its final current meanwhile. | One release signal, NB, served both start-up paths, and NB, with 0.5 pF of gate, is the last node of the core to settle. | Two start-up nodes: SY, released by MDY (80 times MN1's W/L) as soon as MN1 conducts a few percent, gates the PG pull-down; SX, released by MD at half MN1's width, gates the charge of NB from VOUT through XMSP (gate on VSS) and XMSB, a floor below NB's final level. Tried on the way, in scratch decks of iref alone: NB charged alone with no PG pull-down left the core at 3% of its current for 1 us (VREF 0.01 V at 1.2 us on the 1.5 V/us rise); with the source resistors still over the substrate, MDY at 5 or 7 um, MD at 0.6 or 0.42 um and XCC at 10 fF each seemed to break the slow ramp, which the substrate terminal did instead (row below); 0.5 pF across each source resistor slowed ref_startup to 3.0 us at tt. |
 | With the new start-up, the source resistors over the substrate and 20 fF in XCC, the ff_hot corner missed three rows: WAKE pulsed once on the bursts bench's zero-state ramp that stalls at 1.00 V, VREF was 6.5% under its settled value when READY rose, and WAKE fell at a VOUT of 0.98 V after the RF stopped; at ss_cold t_wake was 2.41 us and ref_startup 1.03 us, and limiter_pm at tt 39.5 degrees (CI run of commit 0ee35cb). | Three causes. The source resistors' capacitance to the substrate drew on the output branches while VOUT rose, so IREP and ICMP lagged a ramp and READY came late at ss_cold. XCC holds the core back on a rise as it helps on a fall, so at ff_hot, where the start-up clamp holds VOUT still from 0.8 us, the core settled its last 5% after READY. And XCC puts VREF's answer to VOUT in the limiter's loop. | The resistors lie over an n-well on VOUT; XCC is 10 fF; RD's capacitor is mostly a regular nfet's gate, whose capacitance follows the threshold and so narrows the ready timer's spread over the corners. t_wake is 1.301, 1.820 and 0.949 us at tt, ss_cold and ff_hot, VREF's error at READY 0.7, 0.6 and 4.3%, ref_startup at most 0.73 us and limiter_pm at least 51.9 degrees (CI run of commit 5331a8b). Tried on the way, in the wake, wakefall and bursts benches: XCC through 4 Mohm kept the phase margin but let WAKE fall at 0.96 V at ff_hot; no XCC with a 280 fF feed-forward capacitor gave 0.99 V there; a stronger start-up (MDY at 5 um) overshot by 14% at ss_cold and left the ramp settling at 1.14 V. |
 | With the new start-up and the source resistors over VOUT's n-well, the bursts bench at ff_hot gives two WAKE pulses: one on the stall at 1.12 V after a decay and one on the zero-state ramp that stalls at 1.00 V (bursts bench at ff_hot with each variant below, and the CI run of commit 5331a8b). | READY rises while VREF, which now approaches from below, is a few percent under its settled value, and the tap stands just under VREF. In a copy of the ramp deck with the comparator's nodes saved (280 fF feed-forward capacitor), READY rose with the tap at 0.602 V and VREF at 0.608 V, 5% under settled, and the tap still settling from its feed-forward step. With the resistors over the substrate, whose lag delayed READY, the stall gave no pulse (pre-release run at ff_hot on commit 0ee35cb). | Closed by holding the comparator's decision low until READY (row on the stale preamp state below). Tried first: no feed-forward capacitor removed the stall's pulse but not the ramp's, and WAKE then fell at 0.76 V at ff_hot; a 100 fF and a 280 fF feed-forward capacitor kept both pulses; 4 to 5 fF more on RD, which delays READY by 0.05 to 0.07 us at ff_hot, kept both pulses. |
-| On the bursts bench at ff_hot the two WAKE pulses lasted 40 and 32 ns, at 1.18 us with VOUT at 1.03 V on the stall's first rise and at 2.28 us with VOUT at 0.99 V on the zero-state ramp (CI run of commit 5331a8b). | In a copy of the ramp deck with the comparator's nodes saved, VREF passed the tap (0.581 V) at 2.21 us, and READY rose at 2.275 us with VREF 18 mV above the tap and PA still 0.24 V above its "below" level: the preamp had stood in its "above" state while VREF rose from below, and took some 0.1 us to slew back, and READY came inside that time. | XMF ties PA to the tail node TL while READY is low, so the comparator leaves every start-up from its "below" state. Both pulses are gone at ff_hot and none appear at ss_cold, and t_wake moves by +0.010, -0.011 and +0.040 us at tt, ss_cold and ff_hot (bursts and wake benches on a copy of commit e5f7198 with this change and the two rows below). XMF to VSS also removed the pulses, but it pulled the pair's sources down with PA, XM2's gate on VREF went into strong inversion, and at ss_cold READY came 0.09 us later and t_wake was 2.05 us. |
-| WAKE fell at a VOUT of 0.959 V at ff_hot after the RF stopped (0.980 and 0.985 V at tt and ss_cold, CI run of commit 5331a8b), against 1.00 V. | In a copy of the wakefall deck at ff_hot with the comparator's nodes saved, VOUT fell at about 1 V/us (4 pF against the 2 uA load and the macro's own current). The tap crossed VREF at a VOUT of 1.067 V, 58 mV under the static falling threshold of 1.125 V, because VREF sagged from 0.699 to 0.647 V, and WAKE fell 115 ns later. PA took 95 ns of that to slew from VOUT - 0.12 V down to XM5's trip near VOUT - 0.36 V: on a falling tap only XM2's half of the signal reaches PA at once, and the mirror's half waits on PD, whose pole is the 2 Mohm degeneration against the gates of the 2 by 2 um loads. | Loads of 1 by 1 um, a quarter of the gate on PD, and a hysteresis segment of 4.4% of the string in place of 5.5%, which raises the falling threshold by some 19 mV. WAKE falls at 1.029, 1.020 and 1.026 V at tt, ss_cold and ff_hot (wakefall bench on a copy of commit e5f7198 with these changes and XMF), and the hysteresis is 57.7 mV or more (trim bench, same copy). Tried on the way at ff_hot: in the saved deck at code 8, XM5 at twice and at half its width gave 0.960 and 0.953 V, XCC at about 15 fF 0.966 V; in the wakefall bench, the shorter segment alone (with XMF to VSS) gave 0.979 V, the 1 by 1 um loads alone 1.0065 V, and loads of 1 by 2 um with the shorter segment 1.009 V; XMT at six times XMB (100 nA more) with the shorter segment gave 1.030 V, but the trim moved to code 6 and the falling threshold read 1.184 V, which was not traced further. |
+| On the bursts bench at ff_hot the two WAKE pulses lasted 40 and 32 ns, at 1.18 us with VOUT at 1.03 V on the stall's first rise and at 2.28 us with VOUT at 0.99 V on the zero-state ramp (CI run of commit 5331a8b). | In a copy of the ramp deck with the comparator's nodes saved, VREF passed the tap (0.581 V) at 2.21 us, and READY rose at 2.275 us with VREF 18 mV above the tap and PA still 0.24 V above its "below" level: the preamp had stood in its "above" state while VREF rose from below, and took some 0.1 us to slew back, and READY came inside that time. | XMF ties PA to the tail node TL while READY is low, so the comparator leaves every start-up from its "below" state. Both pulses are gone at ff_hot and none appear at ss_cold, and t_wake moves by +0.010, -0.011 and +0.040 us at tt, ss_cold and ff_hot (CI run of commit f94d924, with the changes of the next row). XMF to VSS also removed the pulses, but it pulled the pair's sources down with PA, XM2's gate on VREF went into strong inversion, and at ss_cold READY came 0.09 us later and t_wake was 2.05 us. |
+| WAKE fell at a VOUT of 0.959 V at ff_hot after the RF stopped (0.980 and 0.985 V at tt and ss_cold, CI run of commit 5331a8b), against 1.00 V. | In a copy of the wakefall deck at ff_hot with the comparator's nodes saved, VOUT fell at about 1 V/us (4 pF against the 2 uA load and the macro's own current). The tap crossed VREF at a VOUT of 1.067 V, 58 mV under the static falling threshold of 1.125 V, because VREF sagged from 0.699 to 0.647 V, and WAKE fell 115 ns later. PA took 95 ns of that to slew from VOUT - 0.12 V down to XM5's trip near VOUT - 0.36 V: on a falling tap only XM2's half of the signal reaches PA at once, and the mirror's half waits on PD, whose pole is the 2 Mohm degeneration against the gates of the 2 by 2 um loads. | Loads of 1 by 1 um, a quarter of the gate on PD, and a hysteresis segment of 4.4% of the string in place of 5.5%, which raises the falling threshold by some 19 mV. WAKE falls at 1.029, 1.020 and 1.026 V at tt, ss_cold and ff_hot (CI run of commit f94d924), and the hysteresis is 57.7 mV or more there. The smaller load raised the untrimmed sigma over mismatch from 10.2 to 13.0 mV, so the trim span keeps 2.6 codes to spare at 3 sigma in place of 3.1 (`make trim-span`, commit f94d924). Tried on the way at ff_hot: in the saved deck at code 8, XM5 at twice and at half its width gave 0.960 and 0.953 V, XCC at about 15 fF 0.966 V; in the wakefall bench, the shorter segment alone (with XMF to VSS) gave 0.979 V, the 1 by 1 um loads alone 1.0065 V, and loads of 1 by 2 um with the shorter segment 1.009 V; XMT at six times XMB (100 nA more) with the shorter segment gave 1.030 V, but the trim moved to code 6 and the falling threshold read 1.184 V, which was not traced further. |
 | After the comparator's tail was doubled and its second-stage pfet shortened (for a faster fall), `make trim-span` needed code 3 at fs (untrimmed 1.281 V) and ran out of codes at 3 sigma. | The tail and the second stage set a systematic offset through pfet against nfet strength; each change alone moved fs to 1.239 and 1.221 V (trim at fs on copies with one change each). | XM5 as before and XM6 twice XMB, matched to the doubled tail: fs needs code 6 (1.219 V). |
-| With the divider's feed-forward capacitor at 280 fF, which brought WAKE's fall above 1.00 V at every corner (1.028, 1.042 and 1.0005 V at tt, ss_cold and ff_hot), the trim at fs ended at code 8 with a rising threshold of 1.2177 V, against code 6 and 1.1871 V with 140 fF (`make trim-span` on commit ee13286, and a trim at fs on a copy with only that capacitor at 140 fF). At 200 fF WAKE fell at 1.009, 1.020 and 0.985 V, and the trim at ss_passives_low ended at code 8 with 1.2151 V, against code 7 and 1.1999 V with 140 fF (`make trim-span` and the wakefall bench on a copy of commit f81a43e with only that capacitor changed). The bursts bench at ff_hot gave two WAKE pulses with either. | Not found in full. The search kept a bit whose rising threshold lies above 1.20 V, so WAKE was read high in that trial: a feed-forward capacitor that large holds TAP away from its string share for some 0.5 us after each change of code or of HYS, and once WAKE is up the hysteresis keeps it there. The same feed-forward capacitor reads the tap high after a rise, at the stalls of the bursts bench. | The feed-forward capacitor is back at 140 fF, and WAKE's fall rests on the reference's charge share and the comparator (open, signoff/pending). |
+| With the divider's feed-forward capacitor at 280 fF, which brought WAKE's fall above 1.00 V at every corner (1.028, 1.042 and 1.0005 V at tt, ss_cold and ff_hot), the trim at fs ended at code 8 with a rising threshold of 1.2177 V, against code 6 and 1.1871 V with 140 fF (`make trim-span` on commit ee13286, and a trim at fs on a copy with only that capacitor at 140 fF). At 200 fF WAKE fell at 1.009, 1.020 and 0.985 V, and the trim at ss_passives_low ended at code 8 with 1.2151 V, against code 7 and 1.1999 V with 140 fF (`make trim-span` and the wakefall bench on a copy of commit f81a43e with only that capacitor changed). The bursts bench at ff_hot gave two WAKE pulses with either. | Not found in full. The search kept a bit whose rising threshold lies above 1.20 V, so WAKE was read high in that trial: a feed-forward capacitor that large holds TAP away from its string share for some 0.5 us after each change of code or of HYS, and once WAKE is up the hysteresis keeps it there. The same feed-forward capacitor reads the tap high after a rise, at the stalls of the bursts bench. | The feed-forward capacitor is back at 140 fF, and WAKE's fall rests on the reference's charge share and the comparator (met since the comparator's 1 by 1 um load and 4.4% hysteresis segment, row above). |
 | A capacitive share across every segment of the divider string, each capacitor in proportion to 1/R of its segment, left the tap's high-frequency share about 4% off its DC share, and the tap then crept back over about 1 us after a fall (scratch deck of the divider with VOUT forced). | The switch tree and the hysteresis segment load the taps unequally, so no set of segment capacitors matches the string at every code. | One feed-forward capacitor from VOUT to TAP (XCFF, 140 fF), which cancels the comparator's input load on TAP and leads by about 30 ns. |
 | READY came early after a burst at ff_hot (timer node left at 0.29 V). | The peak-hold capacitor bled away before the timer node emptied. | A larger peak-hold capacitor. |
 | An lvt XMGP in the limiter leaked 0.53 uA at 1.45 V at ff_hot. | Low threshold at the fast hot corner. | Reverted to a regular pfet. |
