@@ -226,7 +226,10 @@ thread (`set num_threads=1`, since ngspice's OpenMP took two threads by default)
 solver. The same count on the same circuits has moved a long way with eight runs at once: 98.9
 CPU-minutes in the CI run of commit 5331a8b and 123.8 in that of commit e5f7198, which changed
 only documents. A run on two cores gives the figure that Architecture, section 8 plans for
-(about 130 CPU-minutes, under 120 minutes of wall time), and none was made of this commit.
+(about 130 CPU-minutes, under 120 minutes of wall time). On a fresh clone of commit 7a6e585,
+which changed only documents after f94d924, `.ci/run` held to two cores (`taskset -c 0,1`, empty
+HOME) took 4,079 s of wall time and 7,838 s of user and 54 s of system CPU time, 131.5
+CPU-minutes in all, and ended with the same SIGNOFF lines and open rows.
 
 The drawn cells' DRC, LVS, extraction and rows took under 30 s of wall time together (their
 reports). The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526,
