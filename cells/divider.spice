@@ -9,7 +9,7 @@
 * 1.204 + 0.016*(c - 8) V, with VREF taken as 0.6895 V + 0.05*(VOUT - 1.20) from
 * the reference's own supply slope; the 7 mV is the comparator's trip offset on
 * the trim ramp. The slope is the first reference's; with the sub-bandgap
-* reference the codes still measure 15.3 to 16.5 mV at the trim crossings. One
+* reference the codes measure 15.5 to 16.3 mV at the trim crossings. One
 * code is 16 mV at VOUT, not 12, so that the 3 sigma
 * mismatch spread and the process spread fit inside the trim span together.
 XRH  VOUT NH   VSS sky130_fd_pr__res_xhigh_po w=0.35 l=35.79

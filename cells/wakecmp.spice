@@ -9,9 +9,10 @@ XMB  ICMP ICMP VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1    l=2    ad=0.29 as=0.29
 * ---- preamp ---------------------------------------------------------------------
 * The pair's 8 um2 each puts its offset near 2 mV (1 sigma, from the kit's Avt).
 * The lvt pfet load has twice that Avt, and each load device drops about 0.2 V on
-* its own 2 Mohm, which divides its threshold mismatch by about 1 + gm*R, so even
-* at 1 by 1 um its share of the input offset is about 1.6 mV. The load is that small
-* for speed: on a falling tap only XM2's half of the signal reaches PA at once,
+* its own 2 Mohm, which divides its threshold mismatch by about 1 + gm*R. At 1 by
+* 1 um it still adds to the offset: over 20 mismatch samples the untrimmed
+* threshold's sigma at VOUT is 13.0 mV, against 10.2 mV with 2 by 2 um loads
+* (make trim-span at ff_passives_high). The load is that small for speed: on a falling tap only XM2's half of the signal reaches PA at once,
 * and the mirror's half waits on PD, whose pole is the 2 Mohm against the loads'
 * gates. With 2 by 2 um loads WAKE fell 0.115 us after the tap crossed VREF at
 * ff_hot, and at a VOUT of 0.96 V, after the RF stopped. XMT is four times XMB,

@@ -342,10 +342,18 @@ At ff_hot READY rose inside that time on the bursts bench's two stalls, and WAKE
 output PA is now tied to its tail node, the "below" state, so the comparator leaves every
 start-up with WAKE low and decides "above" only once READY is up: the bursts bench gives no
 WAKE pulse at ss_cold or ff_hot, and WAKE follows READY by 22 to 59 ns (section 3.1). In the burst
-train at ff_hot VOUT falls to 0.12 V in the last gap, and READY's output node, left near 0.35 V,
-reads high against that collapsed VOUT; the bench takes this as a READY rise with VREF 74.6%
-short (vref_ready_err_pct), while READY's own rise on the third burst comes at 7.723 us with VREF
-4.2% short. The train gives no false wake.
+train at ff_hot VOUT falls to 0.12 V in the last gap. READY falls to 0.05 V when the ready reset
+empties the timer, but once VOUT is below about 0.3 V its pull-down, whose gate is driven from
+VOUT, is nearly off, and the limiter's release capacitor XCR, still at 0.64 V, drives some 40 nA
+through XRR into READY and lifts it to 0.36 V above a VOUT of 0.16 V. The limiter's own inverter
+reads this as READY high from 6.8 us until the third burst, and the bench takes READY's crossing
+of 0.3 V at 6.70 us as a READY rise with VREF 74.6% short (vref_ready_err_pct); READY's rise on
+the third burst's timer comes at 7.72 us with VREF 4.2% short. No WAKE edge follows, since the
+comparator's preamp stays in its "below" state while the timer is empty, and the train gives no
+false wake (CI run of commit 8246220, and a copy of its ff_hot bursts deck with SW, the timer
+and both ready inverters saved). An lvt XMSP of 0.42 or 1 um, which empties XCR faster, lowered
+READY's peak to 0.35 and 0.28 V but left it above VOUT (same deck), so it was not kept: below
+about 0.3 V of VOUT no gate of the macro holds a node, and a few nA move READY.
 
 ## 4. Set-up
 
