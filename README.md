@@ -344,7 +344,7 @@ start-up with WAKE low and decides "above" only once READY is up: the bursts ben
 WAKE pulse at ss_cold or ff_hot, and WAKE follows READY by 22 to 59 ns (section 3.1). In the burst
 train at ff_hot VOUT falls to 0.12 V in the last gap. READY falls to 0.05 V when the ready reset
 empties the timer, but once VOUT is below about 0.3 V its pull-down, whose gate is driven from
-VOUT, is nearly off, and the limiter's release capacitor XCR, still at 0.64 V, drives some 40 nA
+VOUT, is nearly off, and the limiter's release capacitor XCR, still at 0.64 V, drives 20 to 40 nA
 through XRR into READY and lifts it to 0.36 V above a VOUT of 0.16 V. The limiter's own inverter
 reads this as READY high from 6.8 us until the third burst, and the bench takes READY's crossing
 of 0.3 V at 6.70 us as a READY rise with VREF 74.6% short (vref_ready_err_pct); READY's rise on
