@@ -73,5 +73,21 @@ trim-span: all
 	$(PYTHON) benches/trim_span.py --crossings $(SPAN_OUT)/spec/trim/*/command.log \
 		--samples $(SPAN_OUT)-mismatch/spec/trim/*_sample_*/command.log
 
+# ---- model trains ---------------------------------------------------------------
+# The model's fits at the three corners, the wake bench at -15, -10 and -5 dBm and
+# one transistor burst train at tt, then the model's burst trains, shortest waking
+# bursts and t_wake against power, with the curves for the datasheet.
+TRAIN_OUT ?= build/signoff/model-trains
+TRAIN_JOBS ?= 3
+.PHONY: model-trains
+
+model-trains: all
+	signoff sim signoff/intwake.toml model --corner tt,ss_cold,ff_hot -j $(TRAIN_JOBS) --out $(TRAIN_OUT)/fits
+	signoff sim signoff/crossings/intwake.toml wake_m15 wake wake_m5 train --corner tt -j $(TRAIN_JOBS) \
+		--out $(TRAIN_OUT)/transistor
+	$(PYTHON) model/trains.py $(foreach c,tt ss_cold ff_hot,$(c)=$(TRAIN_OUT)/fits/spec/model/$(c)/params.json) \
+		--train $(TRAIN_OUT)/transistor/spec/train/tt/train.txt --out $(TRAIN_OUT)
+	$(PYTHON) doc/plot_model.py $(TRAIN_OUT)
+
 clean:
 	rm -rf build

@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # plot_wake.py  plots a wake bench record for the datasheet
 # ------------------------------------------------------------------------------
-"""Draws VOUT and WAKE of one wake-bench run (its burst.txt) into a small PNG."""
+"""Draws VOUT, WAKE and VREF of wake-bench runs (their burst.txt) into a small PNG."""
 
 import argparse
 import sys
@@ -30,11 +30,12 @@ def main():
         waves = measure.read_wrdata(path, ["vout", "wake", "ready", "vref", "vb"])
         line, = axis.plot(waves["time"] * 1e6, waves["vout"], label=f"VOUT {corner}")
         axis.plot(waves["time"] * 1e6, waves["wake"], "--", color=line.get_color(), label=f"WAKE {corner}")
+        axis.plot(waves["time"] * 1e6, waves["vref"], ":", color=line.get_color(), label=f"VREF {corner}")
     axis.axhline(1.20, color="grey", linewidth=0.6)
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
     axis.set_title(args.title, fontsize=9)
-    axis.legend(fontsize=7, ncol=2)
+    axis.legend(fontsize=6, ncol=3)
     axis.grid(linewidth=0.3)
     figure.tight_layout()
     figure.savefig(args.out)

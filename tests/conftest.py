@@ -4,4 +4,6 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+ROOT = Path(__file__).resolve().parents[1]
+for folder in ("benches", "model", "trim"):
+    sys.path.insert(0, str(ROOT / folder))
