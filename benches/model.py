@@ -114,7 +114,7 @@ def block_fits(run):
     found["tau_ref_up"], _, found["ref_shift_up"], rising = fit.fit_shifted_lag(
         time, vout, CURVE_LEVELS, found["vref_ss"], fast["vref"], scale, found["ref_knee"], windows=rise)
     _, found["tau_ref_down"], found["ref_shift_down"], falling = fit.fit_shifted_lag(
-        time[fall], vout[fall], CURVE_LEVELS, found["vref_ss"], fast["vref"][fall], scale, 0.0)
+        time[fall], vout[fall], CURVE_LEVELS, found["vref_ss"], fast["vref"][fall], scale, knee=math.inf)
     model_vref = fit.two_sided(time, vout, CURVE_LEVELS, found["vref_ss"], found["tau_ref_up"],
                                found["ref_shift_up"], found["tau_ref_down"], found["ref_shift_down"],
                                found["ref_knee"])

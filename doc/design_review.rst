@@ -11,7 +11,7 @@ then measured at its corners and at the crossings of the ranges, and a third rea
 plan for the drawn core added the cases 11 to 17, and runs on the drawn core added M1 to M3.
 The design with its drawn core was then measured at its corners and outside them (the RF
 stopped after WAKE, short burst trains, sf, fs, ss at 70 C and ff at 0 C), and a reading of the
-plan for the model added the cases 18 to 25. Each row gives the failing case, its severity, the
+plan for the model added the cases 18 to 25. The model then closed 20 to 22. Each row gives the failing case, its severity, the
 fix in the design and the bench or run that covers it. Figures and their runs are in the
 datasheet (README, section 3).
 
@@ -121,7 +121,8 @@ The findings are listed in order of severity.
        start-up time by more than 15%.
      - blocks model_startup
      - The wake bench records READY, VREF and VB and prints the wake-time budget.
-     - wake (t_vout_us, t_ready_us, t_wake_edge_us) at every corner. The model is not built yet.
+     - wake (t_vout_us, t_ready_us, t_wake_edge_us) at every corner; the model carries READY
+       through its timer, held peak and reset (finding 22), model_startup.
    * - 13
      - The replica cannot abut the shunt device inside closed stage-1 rings, and an opened ring
        leaves the replica as the nearest collector of the pump node's start-up injection.
@@ -186,19 +187,30 @@ The findings are listed in order of severity.
    * - 20
      - The model's rate rules count normal operation as failures.
      - wrong figures in a report
-     - Not built yet: the model waits (signoff/pending, model).
-     - the model's rate tests, not written yet
+     - A false wake is a WAKE rise below 1.16 V or WAKE high below 1.00 V, counted once per
+       burst or gap; a missed wake is a burst of 2 us or longer that passes 1.24 V and ends with
+       WAKE low, and a burst that starts with WAKE high is no miss (model/rates.py).
+     - tests/test_rates.py on hand-made records with the edge levels in both orders; the same
+       count gives 0 false wakes on the transistor burst trains of the bursts bench
    * - 21
      - Thresholds fitted on the start-up ramp read the tap lag as 60 to 180 mV of threshold.
      - wrong trim code from the model
-     - Not built yet: the model waits (signoff/pending, model).
-     - the Python trim's cross-check with the RTL, not written yet
+     - The model's thresholds come from 10 mV/us ramps and its delays from ramps at 1.5 and
+       0.7 V/us, with the tap as two shares of VOUT. The model's code matches the transistor
+       trim at tt and ss_cold and is one lower at ff_hot, where the ramp threshold at code 8
+       lies 3.4 mV above the trim level.
+     - tests/test_procedure.py (the Python search against the RTL in Icarus, same codes, flags
+       and trials in range and beyond both ends); the model bench's code_difference
    * - 22
      - A model with READY as one fitted delay and no VREF state cannot follow a reset and gives
        WAKE at READY.
      - blocks model_startup
-     - Not built yet: the model waits (signoff/pending, model_startup).
-     - model_startup, not built yet
+     - VREF is a state with a fitted lag, a start-up shift and its own fall; READY runs through
+       the timer node RD (gated by VREF), the held peak PK with its leak, the reset latch and
+       the start-up clamp's release node SW. The model's start-up is within 3 to 6% of the
+       transistors' at the three corners.
+     - model_startup and model_fit_residual (model bench); the model against one transistor
+       burst train (make model-trains)
    * - 23
      - The trim shares do not close: a code step of up to 16.5 mV plus 1.5 mV in the tester's
        1 kohm against 17 mV.

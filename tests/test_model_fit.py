@@ -129,3 +129,10 @@ def test_two_sided_state_rises_and_falls_toward_its_own_shifted_levels():
     assert state[-1] == pytest.approx(0.5, abs=0.01)
     one_tau = 0.5 + 0.2 * math.exp(-1)
     assert state[np.searchsorted(time, 5e-6)] == pytest.approx(one_tau, abs=0.01)
+
+
+def test_shift_fades_out_above_the_knee():
+    assert fit.knee_shift(0.2, 0.1, 0.6) == pytest.approx(0.1)
+    assert fit.knee_shift(0.58, 0.1, 0.6) == pytest.approx(0.04)
+    assert fit.knee_shift(0.7, 0.1, 0.6) == 0.0
+    assert fit.knee_shift(0.7, 0.1, math.inf) == pytest.approx(0.1)

@@ -84,3 +84,22 @@ ones say so and stand in signoff/pending too.
 | The -18 dBm run took 23 minutes for 15 us. | The whole macro costs about 1.5 minutes per microsecond of RF on a loaded machine. | The run first stopped at 10 us, where VOUT was 0.51 V and still rising by about 10 mV/us. It now starts from a preset state (VOUT at 1.10 V, every other node at 0 V, printed as preset_vout_v) and runs 4 us, in which VOUT falls to 0.61 V at tt, so -18 dBm cannot hold the output near the threshold (`signoff sim signoff/intwake.toml sens --corner tt`, commit 1e3b924). |
 | The first wakefall deck ended with "v(end): no such node". | ngspice's `stop when` reads a node that is saved, and the deck saved only the recorded signals. | recorded() saves the stop node beside the signals. |
 | Each ngspice run of most benches ran on two threads. | ngspice here is built with OpenMP, whose default is two threads a run, and the decks of the command benches (trim, wake, sens, bursts) and of limit, iq and pce did not set num_threads. A scratch stall deck took 7.29 s of CPU on two threads and 4.06 s on one, in the same 4.2 s. | Every deck sets num_threads=1. |
+
+## 5. Model
+
+The model's failures were met on the model bench's own runs (`signoff sim signoff/intwake.toml
+model --corner tt,ss_cold,ff_hot`) and on burst trains replayed from their fits, on the way to
+commit 705da53.
+
+| Failure | Cause | Fix |
+|---|---|---|
+| The rectifier's capacitance came out as 0.27 pF against about 5 pF. | The slope of VOUT was taken sample by sample, so the 433 MHz ripple dominated the least-squares sum. | VOUT is averaged over one RF period, and the capacitance is fitted to the charge of each 10 ns step: 4.90 pF at tt. |
+| A quadratic in VOUT missed the rectifier's current by 36% at -20 dBm and 3% at -15 dBm. | Near its open-circuit voltage the current falls to zero in a knee that no quadratic follows. | Tables at eight powers and eleven levels, interpolated, with a leave-one-out residual (5.5% worst at tt, at the -17 dBm knee). |
+| The tap ratios of codes 3 to 15 came out equal, and codes 0 to 2 were not settled. | The code steps were written with four significant digits, so two points of the PWL fell on one time, and 0.5 us per code was shorter than the string's settling. | Six digits and 3 us per code. |
+| With one lag fitted over the whole gap record, the model's start-up at ff_hot was 20% early (0.79 against 0.99 us). | The settled stretches outweighed the reference's start-up, and the fit made VREF far too fast there. | The rise is fitted on the first start-up and on the re-arm, the fall on the decay, each with its own shift: 5.7% at ff_hot. |
+| The model's VREF sat 60 mV under the fit's own curve on slow decays. | The differential equation applied the rising and the falling branch at once, where the fit applied one. | One branch at a time, as in the fit. |
+| One burst train took 70 s for 1 us, and the whole replay did not end. | A tap time constant of 0.1 ns, the fit's lower bound, made the equations stiff; later, targets that switched with the state made the reference chatter. | A tap faster than 5 ns follows VOUT; the fall fades in over 5 mV and the start-up shift out over 50 mV; a stretch of more than 200,000 evaluations fails the run. |
+| READY stayed high with VOUT at 0 V, and WAKE rose at once when the next burst started. | The model's timer node kept its charge, and its READY test had no supply floor. | RD follows VOUT down 30 to 55 mV above it (fitted), and READY needs 0.3 V of supply and 50 mV of margin. |
+| The reset never fired after a long gap, and at ff_hot 220 of 480 bursts and gaps held a false wake. | The held peak had no leak, so a peak from an earlier burst stayed above the reset level when the latch cleared. | The peak bleeds with its fitted time constant, and the reset fires below both the held peak and the level at which RG rises (0.51 to 0.64 V). |
+| At ss_cold 78 of 480 bursts and gaps held a false wake, a WAKE rise near 0.72 V on slow decays. | VREF collapsed below the tap while READY was still high, and the model's comparator decided without the reference current that biases it. | Below the timer's gate level of VREF the comparator holds its last decision. |
+| The model's code at ff_hot is 7 and the transistor trim's is 8. | The ramp threshold at code 8 and 27 C is 1.2034 V at the ff corner, 3.4 mV above the trim level, which the transistor search still passes after its 6 us wait. | Open: the slow ramps at 10 mV/us read the comparator's slow decision near zero overdrive as a few mV of threshold. The code difference is printed at every corner. |
