@@ -81,7 +81,7 @@ The findings are listed in order of severity.
        30% of the start-up time.
      - blocks model_startup
      - Model with Ceff, a fitted detector delay and a VB state.
-     - model_startup, with the model (not built yet, signoff/pending)
+     - model_startup and model_fit_residual (model bench, every corner)
    * - 9
      - Settling to a slow VB made a whole-macro run about 5.8 min, and CI missed its 30 min aim.
      - costs CI time

@@ -8,7 +8,9 @@ gate voltage that a self-biased follower copies, through an RF-blocking RC, onto
 gate. The wake threshold is trimmed in production by a 4-bit successive-approximation search.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, the trim search is
-SystemVerilog, and the benches are ngspice decks and short Python scripts.
+SystemVerilog, and the benches are ngspice decks and short Python scripts. A Python model of
+the macro, fitted at each corner to simulations of its blocks, replays start-up and burst
+trains, and a Python copy of the trim search runs against it.
 
 ## 1. Block diagram
 
@@ -53,57 +55,61 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 
 ## 3. Results
 
-Every figure below comes from one run of `.ci/run` (which calls `signoff run` on each
-configuration in signoff/) on a fresh clone of commit f94d924 with an empty HOME, on the
-machine's eight cores, with the three corners tt, ss_cold and ff_hot, unless it names another run. The core (rectifier,
-replica and follower) is drawn, and every whole-macro bench runs its extracted netlist with
-capacitance (section 6). The reference, limiter, divider, comparator and storage capacitor are
-schematics with junction areas and estimated wire loads. Rows marked "extracted core" are judged
-on that mix, the others on the schematics of their own benches. The table lists the worst value
-over the corners and the corner where it lies.
+Every figure of a circuit below comes from one run of `.ci/run` (which calls `signoff run` on
+each configuration in signoff/) on a fresh clone of commit f94d924 with an empty HOME, on the
+machine's eight cores, with the three corners tt, ss_cold and ff_hot, unless it names another
+run. The circuits have not changed since that commit. The model's figures come from `make
+model-trains` on a fresh clone of commit f2a7043 (section 3.9), whose model bench is the one
+that CI runs. The core (rectifier, replica and follower) is drawn, and every bench that holds
+one of its cells runs the extracted netlist with capacitance (section 6). The reference,
+limiter, divider, comparator and storage capacitor are schematics with junction areas and
+estimated wire loads. "Extracted core" in the table means that mix, and "schematic" a bench of
+schematics alone. The table lists the worst value over the corners and the corner where it
+lies.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | met |
-| t_wake, RF on at -10 dBm to WAKE (us, extracted core) | at most 2 | 1.810 | ss_cold (tt 1.311, ff_hot 0.990) | met |
-| wake_clean, early WAKE pulses (extracted core) | 0 | 0 | every corner | met |
-| vout_m10dbm, output at -10 dBm into 2 uA (V, extracted core) | at least 1.35 | 1.411 | ff_hot (tt 1.539, ss_cold 1.645) | met |
-| comp_benefit, compensated over grounded current | at least 1.3 | 1.128 | tt | out of reach |
-| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.179 to 1.205 | corners, 0 to 70 C | met |
-| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.162 to 1.219 | tt, 0 to 70 C | met |
-| vth_untrimmed, code 8 (V, reported) | none | 1.179 to 1.205 | corners, 0 to 70 C | measured |
-| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.140 to 1.230 | tt, 0 to 70 C | measured |
-| hysteresis (mV) | at least 50 | 57.7 | ff_hot 27 C | met |
-| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.755 | ss_cold | met |
-| own_current at 1.20 V (uA) | at most 1.8 | 1.648 | tt | met |
-| model_startup (%) | at most 15 | none | tt | not built |
-| follower_pm (deg) | at least 60 | 91.6 | ss_cold | met |
-| ref_startup (us) | at most 1.0 | 0.730 | ss_cold | met |
-| follower_startup (us) | at most 2.0 | 1.095 | ss_cold | met |
-| limiter_pm (deg) | at least 45 | 51.9 | ss_cold | met |
-| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0 | logic | met |
-| flow_violations, slack_slow, slack_fast (ns) | 0, at least 0 | 0, 4.535, 0.257 | flow | met |
-| wake_m18dbm (stretch, from a preset VOUT of 1.10 V) | 1 | 0 | tt | missed |
-| pce, into 100 kohm at -10 dBm (%, stretch) | at least 20 | 12.7 | tt | missed |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | extracted core | met |
+| t_wake, RF on at -10 dBm to WAKE (us) | at most 2 | 1.810 | ss_cold (tt 1.311, ff_hot 0.990) | extracted core | met |
+| wake_clean, early WAKE pulses | 0 | 0 | every corner | extracted core | met |
+| vout_m10dbm, output at -10 dBm into 2 uA (V) | at least 1.35 | 1.411 | ff_hot (tt 1.539, ss_cold 1.645) | extracted core | met |
+| comp_benefit, compensated over grounded current | at least 1.3 | 1.128 | tt | extracted core | out of reach |
+| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.179 to 1.205 | corners, 0 to 70 C | extracted core | met |
+| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.162 to 1.219 | tt, 0 to 70 C | extracted core | met |
+| vth_untrimmed, code 8 (V, reported) | none | 1.179 to 1.205 | corners, 0 to 70 C | extracted core | measured |
+| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.140 to 1.230 | tt, 0 to 70 C | extracted core | measured |
+| hysteresis (mV) | at least 50 | 57.7 | ff_hot 27 C | extracted core | met |
+| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.755 | ss_cold | extracted core | met |
+| own_current at 1.20 V (uA) | at most 1.8 | 1.648 | tt | extracted core | met |
+| model_startup, model against transistor start-up at -10 dBm (%, section 3.9) | at most 15 | 3.87 | tt (ss_cold 3.58, ff_hot 5.16) | model against extracted core | met |
+| follower_pm (deg) | at least 60 | 91.6 | ss_cold | extracted follower | met |
+| ref_startup (us) | at most 1.0 | 0.730 | ss_cold | extracted core | met |
+| follower_startup (us) | at most 2.0 | 1.095 | ss_cold | extracted core | met |
+| limiter_pm (deg) | at least 45 | 51.9 | ss_cold | schematic | met |
+| logic_bench, logic_reset (failures, unknown outputs) | 0 | 0 | logic | RTL | met |
+| flow_violations, slack_slow, slack_fast (ns) | 0, at least 0 | 0, 4.535, 0.257 | flow | gate netlist | met |
+| wake_m18dbm (stretch, from a preset VOUT of 1.10 V) | 1 | 0 | tt | extracted core | missed |
+| pce, into 100 kohm at -10 dBm (%, stretch) | at least 20 | 12.7 | tt | extracted core | missed |
 
 The project's own rows, from the design review, are listed next.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold and ff_hot | met |
-| wake_fall_vout, VOUT when WAKE falls after the RF stops (V, extracted core) | at least 1.00 | 1.020 | ss_cold (tt 1.029, ff_hot 1.026) | met |
-| vref_at_ready, VREF's error when READY rises (%, extracted core) | at most 5 | 3.5 | ff_hot (tt 0.5, ss_cold 1.2) | met |
-| pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | out of reach |
-| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.923 | ss_cold | met |
-| limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.753 | ss_cold | met |
-| limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.526 | ff_hot | met |
-| limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.738 | ss_cold | met |
-| limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.827 | tt | met |
-| startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.608 | ff_hot | met |
-| startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | met |
-| rect_current, extracted rectifier into 1.20 V at -10 dBm (uA) | at least 10 | 11.56 | ss_cold | met |
-| replica_voltage, extracted replica at 50 nA (V) | 0.2 to 0.5 | 0.231 | ff_hot | met |
-| follower_offset, extracted follower (mV) | -10 to 10 | 1.79 | ss_cold | met |
+| Row | Limit | Worst | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold and ff_hot | extracted core | met |
+| wake_fall_vout, VOUT when WAKE falls after the RF stops (V) | at least 1.00 | 1.020 | ss_cold (tt 1.029, ff_hot 1.026) | extracted core | met |
+| vref_at_ready, VREF's error when READY rises (%) | at most 5 | 3.5 | ff_hot (tt 0.5, ss_cold 1.2) | extracted core | met |
+| pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | extracted core | out of reach |
+| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.923 | ss_cold | extracted core | met |
+| limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.753 | ss_cold | extracted core | met |
+| limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.526 | ff_hot | schematic | met |
+| limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.738 | ss_cold | schematic | met |
+| limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.827 | tt | schematic | met |
+| startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.608 | ff_hot | schematic | met |
+| startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | schematic | met |
+| model_fit_residual, largest RMS residual of the model's block fits (%, section 3.9) | at most 15 | 12.11 | ss_cold (tt 6.74, ff_hot 6.34) | model against extracted core | met |
+| rect_current, rectifier into 1.20 V at -10 dBm (uA) | at least 10 | 11.56 | ss_cold | extracted rect | met |
+| replica_voltage, replica at 50 nA (V) | 0.2 to 0.5 | 0.231 | ff_hot | extracted replica | met |
+| follower_offset, follower (mV) | -10 to 10 | 1.79 | ss_cold | extracted follower | met |
 
 The planted faults (the limiter sense-divider swap, the logic range-flag slip and the replica
 drawn at L 0.18 um) were all caught. The run ended SIGNOFF PASS for rect, replica and follower
@@ -142,6 +148,11 @@ VREF 17% high at READY at tt) the wake time changes by -0.002, +0.007 and -0.168
 WAKE no longer waits for an overshooting reference, and at ss_cold the margin to 2 us is
 0.19 us, 0.01 us less than before. The ready timer sets these times (section 3.8). At ff_hot VOUT is held near 1.35 V by the start-up clamp until its release after READY, so
 vout_m10dbm there is read on a rising output.
+
+VOUT, WAKE and VREF at start-up at the three corners are plotted below (doc/plot_wake.py, from
+the wake bench's records in the CI run of commit 872f96b, which gave the same figures).
+
+![start-up at -10 dBm](doc/wake.png)
 
 ### 3.2 Gate RC and reference start-up
 
@@ -248,9 +259,12 @@ powers of both rectifiers on every run, 14.85 and 4.34 uW compensated against 13
 pump_node_min is recorded as out of reach with three attempt records too: during start-up VB is
 still 0 V, so the stage-1 node clamps near -0.7 V at 0 dBm, and the best attempt, a native-diode
 gate pump from the pump node (-0.343 V at tt on the rectifier's schematic), stopped the rectifier
-at -10 dBm, because a gate bias drawn from the RF grows at every power. The Python model and
-its planted fault are not built yet. Every other row of the specification and of the project's
-own is met in the CI run.
+at -10 dBm, because a gate bias drawn from the RF grows at every power. Every other row of the
+specification and of the project's own is met: the circuits' rows in the CI run, and
+model_startup and model_fit_residual in the run of section 3.9. Also open, though no row reads
+them: the model's trim ends one code below the transistors' at ff_hot (section 3.11), the core
+cell that places the replica beside the rectifier is not drawn (section 6), and
+vth_trimmed_mismatch keeps only 1.8 mV at its low end.
 
 ### 3.6 Trim shares
 
@@ -355,6 +369,156 @@ and both ready inverters saved). An lvt XMSP of 0.42 or 1 um, which empties XCR 
 READY's peak to 0.35 and 0.28 V but left it above VOUT (same deck), so it was not kept: below
 about 0.3 V of VOUT no gate of the macro holds a node, and a few nA move READY.
 
+### 3.9 Model
+
+model/intwake_model.py integrates the equations below with scipy's LSODA, between events that
+flip its logic states. Every parameter is fitted at the corner being modelled, by the model
+bench from runs of the blocks alone (benches/model_decks.py), and none from a run of the whole
+macro. The states and what sets them are listed below.
+
+| State | Equation | Fitted from |
+|---|---|---|
+| VOUT | Ceff dVOUT/dt = Irect(VOUT, Pin, VB) - Iload - Iown(VOUT) - Ilim(VOUT, READY, SW) | the rectifier alone with VOUT stepped at eight powers from -20 to 0 dBm and VB held settled, once more with VB at 0 V; Ceff from the rectifier charging cstore from zero, plus the other blocks' charge on a start-up ramp; Iown and Ilim from a 0.1 V/us ramp, with READY held low and high for Ilim |
+| VB | lag toward its level on the slow ramp, rising and falling time constants | the blocks on a start-up ramp with a gap (below: the gap ramp) |
+| VREF | lag toward VREF_ss(VOUT - shift), the shift fading out once VREF is within 10% of its level; its own shift and time constant falling | the gap ramp: the first start-up and the re-arm for the rise, the decay for the fall |
+| TAP | two shares of VOUT: a fast one through the feed-forward capacitor and the DC share behind a lag | the gap ramp, divided by the rising or falling ratio as HYS stands |
+| RD | charges toward VOUT once VREF passes the timer's gate level; follows VOUT down from just above it; emptied while the reset latch is set | the gap ramp's timer node |
+| PK | charges toward VOUT less a drop, bleeds with its own time constant | the gap ramp's peak node |
+| SW | charges toward VOUT while READY is high; the start-up clamp lets go once VOUT - SW falls below a fitted level | the gap ramp and the limiter alone with READY held high |
+| READY, reset latch | READY while RD exceeds a share of VOUT by 50 mV and VOUT is above 0.3 V; the latch sets below both the held peak and the level at which RG rises, and clears above the level at which XMG empties RG | the gap ramp's READY, RD and RG |
+| WAKE | comparator against VREF-scaled rising and falling thresholds at the code, with the noise drawn per decision; held while VREF is below the timer's gate level, since the comparator's bias comes from the reference; WAKE follows a decision after the rising or falling delay, or the READY delay | thresholds at code 8 from 10 mV/us ramps, at the corner's temperature and at 27 C; every code's tap ratio with VOUT held at 1.20 V; delays from ramps at 1.5 V/us and 0.7 V/us |
+
+The detector's noise enters as an input-referred voltage at VOUT drawn once per decision with a
+fixed seed. It is an estimate from .noise (benches/noise.py): the comparator, divider and
+reference at code 8 balanced at the trip point, the output noise integrated from 1 kHz to
+1 GHz and referred to VOUT. ngspice gives the kit's res_xhigh_po bodies almost no noise (2.5e-4
+of 4kTR), so the noise deck puts back a plain resistor of the same value beside each body with a
+noiseless current that cancels its bias, and the bench fails unless the divider's, the loads'
+and the reference's resistors come within a factor of 3 of 4kTR. The reference makes about 90%
+of the noise.
+
+The model bench then runs the Python trim at 27 C against the model (section 3.11), the model's
+start-up at -10 dBm with its own code, and the whole macro's start-up on the extracted core after
+its own transistor trim, and prints startup_err_pct. Its figures from `make model-trains` on a
+fresh clone of commit f2a7043 are listed below.
+
+| Corner | t_wake transistors (us) | t_wake model (us) | startup_err_pct | Code transistors / model | Largest fit residual (%) | Noise at VOUT (uV rms) | Ceff (pF) |
+|---|---|---|---|---|---|---|---|
+| tt      | 1.311 | 1.260 | 3.87 | 8 / 8 | 6.74 (VB's lag) | 806 | 5.98 |
+| ss_cold | 1.810 | 1.745 | 3.58 | 8 / 8 | 12.11 (blocks' capacitance) | 829 | 6.71 |
+| ff_hot  | 0.990 | 0.939 | 5.16 | 8 / 7 | 6.34 (VB's lag) | 881 | 5.17 |
+
+The residuals are RMS errors of each fit against its own run, in percent of the fitted
+quantity's scale, and the leave-one-out error of the rectifier's tables. The largest, 12.1% at
+ss_cold, is the blocks' capacitance: the limiter draws a 2.5 uA pulse for about 0.1 us at a VOUT
+near 0.7 V while its gate drive parks, which no capacitance follows, and which delays VOUT by
+about 20 ns. The model's start-up lies 0.05 to 0.07 us before the transistors' at every corner.
+
+![model start-up against the transistors](doc/model_startup.png)
+
+The rectifier's tables at tt, simulated (dots) and as the model interpolates them (lines), are
+plotted below.
+
+![rectifier fits](doc/model_rect.png)
+
+The planted fault tests/faults/iref_outputs_swapped.patch swaps the reference's ICMP and ILIM
+outputs at the top level, a slip of port order that no block run sees. The ready timer then runs
+on the limiter's smaller current: on a patched copy of commit 705da53 the transistors woke at
+1.722 us at tt against the model's 1.262 us, a startup_err_pct of 26.7, and model_startup fails
+(`signoff sim signoff/intwake.toml model --corner tt` on the copy).
+
+### 3.10 Burst trains and wake against power
+
+`make model-trains` replays @TRAINS@ fixed-seed trains of @BURSTS@ bursts through the model at
+each corner (seed 1; on times 0.3 to 6 us, off times 0.5 to 10 us, powers -18 to -10 dBm, the
+sensitivity edge to the -10 dBm row). A false wake is a WAKE rise below 1.16 V or WAKE high below
+1.00 V, counted once per burst or gap, and a missed wake is a burst of 2 us or longer that passes
+1.24 V and ends with WAKE low (model/rates.py). The detector's noise in these rates is the .noise
+estimate of section 3.9, drawn per decision. The rates and the shortest -10 dBm bursts that wake
+are listed below.
+
+| Corner | Model code | False wakes (bursts and gaps) | Missed wakes (eligible bursts) | Shortest waking burst from zero (us) | after a 3 us burst and a 3 us gap (us) | Noise (uV rms, estimate) |
+|---|---|---|---|---|---|---|
+@RATES_TABLE@
+
+@RATES_TEXT@
+
+t_wake against the available power, from the model at each corner and from the wake bench on the
+extracted core at tt at -15, -10 and -5 dBm (same run), is plotted below.
+
+![t_wake against RF power](doc/model_power.png)
+
+@POWER_TEXT@
+
+One transistor burst train at tt (benches/train.py: 2.5 us and 1 us at -10 dBm, then 3 us at
+-13 dBm, with gaps of 2 and 3 us, after the transistor trim) and the model on the same train are
+plotted below.
+
+![burst train, model against transistors](doc/model_train.png)
+
+@TRAIN_TEXT@
+
+### 3.11 Trim procedure
+
+trim/procedure.py runs the search of rtl/trim_sar.sv against any detector given as a function of
+the code: a detector reset before each trial, four trials from TRIM3 down with a failed bit
+cleared as the next is set, a fifth trial at the final code, and range_error from that trial
+alone (code 0 with WAKE low, or code 15 with WAKE high). tests/test_procedure.py runs it and
+the RTL in Icarus with the logic bench's behavioural detector on the same thresholds, 29 cases
+in range and beyond both ends, and requires the same code, flag and order of trials. A search
+that ends at code 15 always raises range_error there with a steady detector, since the
+confirming trial repeats a passed trial; only a detector that changes before that trial gives
+code 15 without the flag, and the test holds one such case in both. The model's code against
+the transistor trim's at each corner is in the table of section 3.9.
+
+The rising and falling thresholds of the trim bench over temperature at each corner are plotted
+below (doc/plot_thresholds.py, from the trim bench's runs in the CI run of commit 872f96b).
+
+![thresholds against temperature](doc/thresholds.png)
+
+### 3.12 Release run
+
+`signoff run signoff/intwake.toml --release` on a fresh clone of commit f2a7043, outside CI,
+@RELEASE_TEXT@
+
+### 3.13 Design review
+
+The design review (doc/design_review.rst) lists every finding with its failing case, severity,
+fix and the bench that covers it. Their state is summarised below.
+
+| No. | Finding | State |
+|---|---|---|
+| 1 | a limiter of threshold drops cannot fit the window over the corners | fixed: regulating and start-up clamps (limiter rows) |
+| 2 | READY at 80% of the reference current lets WAKE through low | fixed: time-qualified READY (bursts) |
+| 3 | benches at code 8 hid the trimmed threshold | fixed: trim at 27 C before every timing bench |
+| 4 | the shunt gate's RC was 2.4 us | fixed: 0.28 us at ss_cold (stab) |
+| 5 | the wake-time budget left out the tap lag and the comparator | fixed: budget as measured (section 3.1) |
+| 6 | replica mismatch against a minimum shunt device | fixed: 1.4 um2 or more each |
+| 7 | pump node and stage-3 anode at 0 dBm | partly: limits met but pump_node_min, out of reach |
+| 8 | a static model misses 23 to 30% of the start-up | fixed: the model of section 3.9 |
+| 9 | slow VB made CI long | fixed: faster gate RC, preset states |
+| 10 | arithmetic slips in the budgets | fixed |
+| R2-1 | 0 dBm step with READY high | fixed: fast path (limstep) |
+| R2-2 | READY and WAKE stuck after a collapse | fixed: ready reset with no bias (bursts) |
+| 11 | process skew and mismatch saturate the trim | fixed: pnp sub-bandgap reference (trim span) |
+| 12 | WAKE waits for READY | fixed: READY as model states (section 3.9) |
+| 13 | replica against the stage-1 rings | fixed in the cells; the placing cell is not drawn (25) |
+| 14 | CI time table incomplete | fixed: section 3.4 |
+| 15 | comp_benefit at 1.09 | open: out of reach, three attempts |
+| 16 | stage-1 injection at start-up | fixed in layout: closed rings; no bench can confirm |
+| 17 | bias nodes loaded by 1 Mohm in benches | fixed |
+| 18 | WAKE high far below the window after the RF stops | fixed: wake_fall_vout 1.020 V worst |
+| 19 | VREF overshoot at start-up | fixed: vref_at_ready 3.5% worst |
+| 20 | rate rules count normal operation | fixed: rules of section 3.10 (model/rates.py) |
+| 21 | thresholds from the start-up ramp | fixed: slow ramps; one code apart at ff_hot (section 3.11) |
+| 22 | READY as one delay, no VREF state | fixed: model_startup 5.2% worst |
+| 23 | trim shares do not close | fixed: force and sense tester (section 3.6) |
+| 24 | reference deviation undeclared | fixed: section 3.7 |
+| 25 | nothing places the replica by the rectifier | open: the core cell is not drawn |
+| M1 | WAKE pulse on a stalled ramp at ff_hot | fixed (bursts) |
+| M2 | a 0.1 ns step ceiling costs 7% | kept at 0.05 ns |
+| M3 | reference current 5.9% high on the ss_cold ramp | fixed with 19 |
+
 ## 4. Set-up
 
 The project needs `signoff`, the sign-off command of this machine, and only its last line
@@ -400,6 +564,9 @@ fewer corners.
 | stab | deck | loop gain of the follower and of the limiter's regulating loop |
 | startup | deck | reference and follower from zero state, fast step and slow ramp |
 | pce | deck | efficiency into 100 kohm at -10 dBm |
+| model | command | block runs and fits, the detector's noise, the Python trim, the model's start-up, the transistor trim and start-up (section 3.9) |
+| noise | command | the detector's input-referred noise at VOUT from .noise, with the resistor check |
+| vref | deck | iref alone at VOUT = 1.20 V from 0 to 70 C |
 | logic | command | self-checking bench of the trim search and a reset test in Icarus |
 | flow | command | the stock OpenROAD flow on sky130hd for the trim logic, slow and fast corners, 5% derate |
 | rect_cell | deck | the extracted rectifier alone into 1.20 V at -10 dBm (signoff/rect.toml) |
@@ -407,7 +574,10 @@ fewer corners.
 | follower_cell | deck | the extracted follower alone with the gate filter as load (signoff/follower.toml) |
 
 `make crossings` runs the block benches and the trim at the crossing corners of
-signoff/crossings/intwake.toml, outside CI. `make trim-span` runs the trim at the four crossings
+signoff/crossings/intwake.toml, outside CI. `make model-trains`, also outside CI, runs the model
+bench at the three corners, the wake bench at -15, -10 and -5 dBm and one transistor burst train
+at tt (benches train, wake_m15 and wake_m5 of the same file), replays the model's burst trains
+and draws the model's curves (sections 3.9 and 3.10). `make trim-span` runs the trim at the four crossings
 that move the untrimmed threshold most, then 20 mismatch samples at the one farthest from
 1.20 V, and fails unless every crossing keeps a code to spare at each end at 3 sigma.
 
