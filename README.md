@@ -113,7 +113,10 @@ The project's own rows, from the design review, are listed next.
 
 The planted faults (the limiter sense-divider swap, the logic range-flag slip and the replica
 drawn at L 0.18 um) were all caught. The run ended SIGNOFF PASS for rect, replica and follower
-and SIGNOFF OPEN for intwake, and its wall time was 1,208 s.
+and SIGNOFF OPEN for intwake, and its wall time was 1,208 s. The fault that the model catches,
+the reference's ICMP and ILIM outputs swapped at the top level (section 3.9), failed
+model_startup with 26.8% at tt in the release run of section 3.12, as the other two faults of
+signoff/intwake.toml failed their rows there.
 
 vth_trimmed_mismatch keeps only 1.8 mV at its low end (tt, 0 C, mean less 3 sigma of 20
 samples); with the comparator's 2 by 2 um load it kept 6.4 mV (CI run of commit 5331a8b), and
@@ -250,6 +253,30 @@ the time back. CPU time per run grows when more runs share the machine: at commi
 fresh-clone CI run with eight runs at once on all eight cores summed about 154 minutes of bench
 time the same way.
 
+The model bench adds 12.7 minutes over its three runs. Bench by bench, the release run of
+section 3.12 took the times below, summed from the first to the last file of each run folder
+(`python3 doc/bench_times.py` on its spec folder). Each ngspice run keeps one thread, so a run's
+span is its CPU time plus what it waited for the machine, and these spans read high, since
+make model-trains shared the machine for the first nine minutes. The faults took 238 s more.
+
+| Bench | Runs | Run time (min) |
+|---|---|---|
+| trim | 69 | 52.1 |
+| wake | 3 | 23.3 |
+| bursts | 2 | 15.7 |
+| limstep | 3 | 12.8 |
+| model | 3 | 12.7 |
+| limit | 3 | 12.5 |
+| wakefall | 3 | 9.5 |
+| pce | 1 | 4.3 |
+| sens | 1 | 3.7 |
+| flow | 1 | 1.5 |
+| benefit, iq, limdc, stab, startup, logic | 12 | 1.5 |
+| total | | 149.6 |
+
+`make model-trains` (outside CI) took 1,263 s of wall time and 3,064 s of user CPU time on a
+fresh clone of commit f2a7043 with four runs at once.
+
 ### 3.5 Open items
 
 The open items are listed in signoff/pending. comp_benefit is recorded as out of reach with
@@ -296,6 +323,14 @@ follows the resistor corner (through the p-diffusion sheet resistance), and its 
 MOS process corner; sf and fs leave the pnp typical. The passives crossings of the trim span
 (ss_passives_low, ff_passives_high) and the corners ss_cold and ff_hot, which set the resistor
 corner, therefore move VEB, while sf and fs move VREF only through the PTAT current.
+
+VREF of the reference alone with VOUT held at 1.20 V over 0 to 70 C is plotted below (benches/vref.sp,
+`signoff sim signoff/intwake.toml vref --corner tt,ss_cold,ff_hot` on a fresh clone of commit
+f2a7043, drawn by doc/plot_vref.py). It moves by 3.2 to 4.0 mV over the range at each corner and
+peaks near 27 C. ngspice drops the temperature coefficient of res_xhigh_po, so the curve holds
+the devices' temperature behaviour with temperature-flat resistors.
+
+![VREF against temperature](doc/vref.png)
 
 ### 3.8 WAKE fall and reference tracking
 
@@ -374,7 +409,8 @@ about 0.3 V of VOUT no gate of the macro holds a node, and a few nA move READY.
 model/intwake_model.py integrates the equations below with scipy's LSODA, between events that
 flip its logic states. Every parameter is fitted at the corner being modelled, by the model
 bench from runs of the blocks alone (benches/model_decks.py), and none from a run of the whole
-macro. The states and what sets them are listed below.
+macro; only a few margins are fixed and named in the file (READY's 50 mV and 0.3 V, the bands
+over which the reference's branches fade, and the 90% knee). The states and what sets them are listed below.
 
 | State | Equation | Fitted from |
 |---|---|---|
@@ -423,13 +459,13 @@ plotted below.
 
 The planted fault tests/faults/iref_outputs_swapped.patch swaps the reference's ICMP and ILIM
 outputs at the top level, a slip of port order that no block run sees. The ready timer then runs
-on the limiter's smaller current: on a patched copy of commit 705da53 the transistors woke at
-1.722 us at tt against the model's 1.262 us, a startup_err_pct of 26.7, and model_startup fails
-(`signoff sim signoff/intwake.toml model --corner tt` on the copy).
+on the limiter's smaller current: in the release run of section 3.12 the patched transistors
+woke at 1.722 us at tt against the model's 1.260 us, a startup_err_pct of 26.8, and
+model_startup failed.
 
 ### 3.10 Burst trains and wake against power
 
-`make model-trains` replays @TRAINS@ fixed-seed trains of @BURSTS@ bursts through the model at
+`make model-trains` replays 40 fixed-seed trains of six bursts through the model at
 each corner (seed 1; on times 0.3 to 6 us, off times 0.5 to 10 us, powers -18 to -10 dBm, the
 sensitivity edge to the -10 dBm row). A false wake is a WAKE rise below 1.16 V or WAKE high below
 1.00 V, counted once per burst or gap, and a missed wake is a burst of 2 us or longer that passes
@@ -439,16 +475,30 @@ are listed below.
 
 | Corner | Model code | False wakes (bursts and gaps) | Missed wakes (eligible bursts) | Shortest waking burst from zero (us) | after a 3 us burst and a 3 us gap (us) | Noise (uV rms, estimate) |
 |---|---|---|---|---|---|---|
-@RATES_TABLE@
+| tt      | 8 | 0 of 480 | 0 of 60 | 0.93 | 0.91 | 806 |
+| ss_cold | 8 | 1 of 480 | 2 of 60 | 1.09 | 0.92 | 829 |
+| ff_hot  | 7 | 1 of 480 | 0 of 49 | 0.79 | 0.77 | 881 |
 
-@RATES_TEXT@
+The two misses at ss_cold are bursts of 2.1 and 2.8 us at -12.5 and -12.9 dBm, which end with
+VOUT at 1.31 and 1.30 V while READY's timer is still running: at ss_cold the model's wake time
+passes 2 us below about -11 dBm, where the specification asks for none. The false wake at ss_cold
+is a WAKE rise at 1.085 V during a -13.7 dBm burst that follows a -11 dBm burst after a 1.8 us
+gap, and the one at ff_hot a rise at 1.124 V at the start of a burst after a 0.9 us gap. In both
+VREF was still low from the gap while READY had not been reset, the case of finding 18. Neither
+was run on the transistors, so they stand as the model's estimate. A burst shorter than the
+ready timer can still wake, since VOUT stays above the threshold after the RF stops while the
+timer runs: 0.79 to 1.09 us of -10 dBm wakes the macro from zero.
 
 t_wake against the available power, from the model at each corner and from the wake bench on the
 extracted core at tt at -15, -10 and -5 dBm (same run), is plotted below.
 
 ![t_wake against RF power](doc/model_power.png)
 
-@POWER_TEXT@
+The model's t_wake at -10 dBm is 1.260, 1.745 and 0.939 us at tt, ss_cold and ff_hot, and at
+-5 dBm 0.937, 1.324 and 0.734 us. The transistors at tt give 1.311 us at -10 dBm and 1.052 us at
+-5 dBm, 4% and 11% later than the model, and at -15 dBm no wake within 8 us (VOUT settles at
+1.148 V), where the model gives none either. Within 6 us the model gives no wake at -14 dBm and
+below at tt and ss_cold, and at -13 dBm and below at ff_hot.
 
 One transistor burst train at tt (benches/train.py: 2.5 us and 1 us at -10 dBm, then 3 us at
 -13 dBm, with gaps of 2 and 3 us, after the transistor trim) and the model on the same train are
@@ -456,7 +506,14 @@ plotted below.
 
 ![burst train, model against transistors](doc/model_train.png)
 
-@TRAIN_TEXT@
+WAKE rose at 1.411, 5.473 and 10.599 us on the transistors and at 1.363, 5.648 and 11.183 us in
+the model, and fell at 3.156, 6.119 and 12.104 against 3.083, 6.088 and 11.878 us. Both count no
+false and no missed wake on the train. The 1 us burst after the 2 us gap wakes both, 0.87 us
+after it starts on the transistors. The model charges the third burst, at -13 dBm,
+more slowly than the transistors (1.28 against 1.45 V at its end) and wakes 0.58 us later. Its
+rectifier current at -13 dBm is interpolated between the fitted powers of -14 and -12 dBm, and
+the cause of the difference is not traced further, so the model's figures near the sensitivity
+edge are on the slow side.
 
 ### 3.11 Trim procedure
 
@@ -478,8 +535,15 @@ below (doc/plot_thresholds.py, from the trim bench's runs in the CI run of commi
 
 ### 3.12 Release run
 
-`signoff run signoff/intwake.toml --release` on a fresh clone of commit f2a7043, outside CI,
-@RELEASE_TEXT@
+`signoff run signoff/intwake.toml --release` on a fresh clone of commit 623f9f9 (the circuits,
+benches and model of commit f2a7043, with the open items updated), outside CI,
+with eight runs at once on the machine's eight cores (make model-trains shared the machine for
+its first nine minutes), ended SIGNOFF OPEN: 31 of 33 spec items passed, and the two that failed
+are comp_benefit (1.128 at tt) and pump_node_min (-0.709 V at ss_cold), both recorded out of
+reach with three attempts each, which may stand at a release. All three planted faults of the
+configuration were caught (logic_bench, limiter_leak_ff and model_startup). model_startup was
+3.87% at tt and model_fit_residual 12.11% worst, as in section 3.9. The run took 1,497 s of wall
+time and 8,216 s of user and 55 s of system CPU time, 137.9 CPU-minutes.
 
 ### 3.13 Design review
 
@@ -494,7 +558,7 @@ fix and the bench that covers it. Their state is summarised below.
 | 4 | the shunt gate's RC was 2.4 us | fixed: 0.28 us at ss_cold (stab) |
 | 5 | the wake-time budget left out the tap lag and the comparator | fixed: budget as measured (section 3.1) |
 | 6 | replica mismatch against a minimum shunt device | fixed: 1.4 um2 or more each |
-| 7 | pump node and stage-3 anode at 0 dBm | partly: limits met but pump_node_min, out of reach |
+| 7 | pump node and stage-3 anode at 0 dBm | open: device voltages met, pump_node_min out of reach |
 | 8 | a static model misses 23 to 30% of the start-up | fixed: the model of section 3.9 |
 | 9 | slow VB made CI long | fixed: faster gate RC, preset states |
 | 10 | arithmetic slips in the budgets | fixed |

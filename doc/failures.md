@@ -96,7 +96,7 @@ commit 705da53.
 | The rectifier's capacitance came out as 0.27 pF against about 5 pF. | The slope of VOUT was taken sample by sample, so the 433 MHz ripple dominated the least-squares sum. | VOUT is averaged over one RF period, and the capacitance is fitted to the charge of each 10 ns step: 4.90 pF at tt. |
 | A quadratic in VOUT missed the rectifier's current by 36% at -20 dBm and 3% at -15 dBm. | Near its open-circuit voltage the current falls to zero in a knee that no quadratic follows. | Tables at eight powers and eleven levels, interpolated, with a leave-one-out residual (5.5% worst at tt, at the -17 dBm knee). |
 | The tap ratios of codes 3 to 15 came out equal, and codes 0 to 2 were not settled. | The code steps were written with four significant digits, so two points of the PWL fell on one time, and 0.5 us per code was shorter than the string's settling. | Six digits and 3 us per code. |
-| With one lag fitted over the whole gap record, the model's start-up at ff_hot was 20% early (0.79 against 0.99 us). | The settled stretches outweighed the reference's start-up, and the fit made VREF far too fast there. | The rise is fitted on the first start-up and on the re-arm, the fall on the decay, each with its own shift: 5.7% at ff_hot. |
+| With one lag fitted over the whole gap record, the model's start-up at ff_hot was 20% early (0.79 against 0.99 us). | The settled stretches outweighed the reference's start-up, and the fit made VREF far too fast there. | The rise is fitted on the first start-up and on the re-arm, the fall on the decay, each with its own shift: 5.2% at ff_hot (`make model-trains` on commit f2a7043). |
 | The model's VREF sat 60 mV under the fit's own curve on slow decays. | The differential equation applied the rising and the falling branch at once, where the fit applied one. | One branch at a time, as in the fit. |
 | One burst train took 70 s for 1 us, and the whole replay did not end. | A tap time constant of 0.1 ns, the fit's lower bound, made the equations stiff; later, targets that switched with the state made the reference chatter. | A tap faster than 5 ns follows VOUT; the fall fades in over 5 mV and the start-up shift out over 50 mV; a stretch of more than 200,000 evaluations fails the run. |
 | READY stayed high with VOUT at 0 V, and WAKE rose at once when the next burst started. | The model's timer node kept its charge, and its READY test had no supply floor. | RD follows VOUT down 30 to 55 mV above it (fitted), and READY needs 0.3 V of supply and 50 mV of margin. |
