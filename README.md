@@ -629,8 +629,8 @@ fewer corners.
 | startup | deck | reference and follower from zero state, fast step and slow ramp |
 | pce | deck | efficiency into 100 kohm at -10 dBm |
 | model | command | block runs and fits, the detector's noise, the Python trim, the model's start-up, the transistor trim and start-up (section 3.9) |
-| noise | command | the detector's input-referred noise at VOUT from .noise, with the resistor check |
-| vref | deck | iref alone at VOUT = 1.20 V from 0 to 70 C |
+| noise | command | the detector's input-referred noise at VOUT from .noise, with the resistor check; no row reads it, so only `signoff sim` runs it, and the model bench runs the same measurement |
+| vref | deck | iref alone at VOUT = 1.20 V from 0 to 70 C; no row reads it, so only `signoff sim` runs it (section 3.7) |
 | logic | command | self-checking bench of the trim search and a reset test in Icarus |
 | flow | command | the stock OpenROAD flow on sky130hd for the trim logic, slow and fast corners, 5% derate |
 | rect_cell | deck | the extracted rectifier alone into 1.20 V at -10 dBm (signoff/rect.toml) |
