@@ -26,6 +26,10 @@ TON = 100e-9
 DBM = -10
 TRIM_TEMP = 27
 FIRST_STARTUP = 2e-6
+RAMP_START = 0.02e-6
+
+# XMK empties RD within tens of ns; the model takes this time constant and fits none.
+RESET_TAU = 10e-9
 
 # The reference's start-up shift holds until VREF is this share of its level at 1.20 V.
 REF_KNEE = 0.9
@@ -33,10 +37,6 @@ REF_KNEE = 0.9
 # WAKE above this level is past its logic threshold (half of VOUT) at every corner,
 # since VOUT at -10 dBm settles above 1.3 V.
 WAKE_STOP = 1.2
-
-
-def swap(sign, values):
-    return [sign * value for value in values]
 
 
 # ---- rectifier -----------------------------------------------------------------
@@ -64,7 +64,8 @@ def ceff_fit(run, model):
     waves = measure.read_wrdata(run.folder / "zero.txt", ["vout"])
 
     def current(vout):
-        return 1e-6 * (model.irect(vout, decks.REFERENCE_DBM, 0.0) - intwake_model.LOAD_UA * math.tanh(vout / 0.05))
+        load = intwake_model.LOAD_UA * math.tanh(vout / intwake_model.LOAD_KNEE)
+        return 1e-6 * (model.irect(vout, decks.REFERENCE_DBM, 0.0) - load)
 
     stop = fit.first_after(fit.edge_times(waves["time"], waves["vout"], 1.3, "rise"), 0, "VOUT at 1.3 V")
     return fit.capacitance(waves["time"], waves["vout"], current, (0.1e-6, stop), decks.RF_PERIOD)
@@ -86,8 +87,8 @@ def block_fits(run):
     own_slow = fit.against(slow["vout"], slow["i_core"], CURVE_LEVELS)
     low_slow = fit.against(clamps["v_low"], clamps["i_low"], CURVE_LEVELS)
     static = [own + low for own, low in zip(own_slow, low_slow)]
-    found["c_blocks"], residuals["c_blocks"] = capacitance_of(time, vout, fast["i_core"] + fast["i_lim"], static,
-                                                              ramp_end)
+    found["c_blocks"], residuals["c_blocks"] = fit.block_capacitance(
+        time, vout, fast["i_core"] + fast["i_lim"], CURVE_LEVELS, static, (RAMP_START, ramp_end))
 
     # quasi-static curves; the capacitive current of the slow ramp is taken off the own current
     # The blocks draw nothing at zero supply, whatever the ramp's first sample holds.
@@ -121,8 +122,7 @@ def block_fits(run):
     residuals["vref"] = fit.rms_pct((model_vref - fast["vref"]) / scale)
 
     # READY: its level, its timer, the held peak and the reset
-    ready_rises = [t for t in measure.logic_edges(time, fast["ready"], vout)[0]]
-    first = fit.first_after(ready_rises, 0.0, "READY rise")
+    first = fit.first_after(measure.logic_edges(time, fast["ready"], vout)[0], 0.0, "READY rise")
     found["f_ready"] = float((np.interp(first, time, fast["rd"]) - intwake_model.READY_MARGIN)
                              / np.interp(first, time, vout))
     found["tau_rd"], found["v_gate"], residuals["ready"] = fit.timer(time, vout, model_vref, fast["rd"],
@@ -145,7 +145,7 @@ def block_fits(run):
     rg_held = float(np.interp(gap_end, time, fast["rg"]))
     cleared = fit.first_after(fit.edge_times(time, fast["rg"], 0.5 * rg_held, "fall"), gap_end, "RG cleared")
     found["v_clear"] = float(np.interp(cleared, time, vout))
-    found["tau_k"] = 10e-9
+    found["tau_k"] = RESET_TAU
 
     # SW: the start-up clamp's release after READY
     after = (time >= first) & (time <= decks.FAST[6][0])
@@ -162,20 +162,6 @@ def block_fits(run):
     wake_rises = measure.logic_edges(time, fast["wake"], vout)[0]
     found["delay_ready"] = fit.first_after(wake_rises, first - 1e-9, "WAKE rise") - first
     return found, residuals
-
-
-def capacitance_of(time, vout, current, static, stop):
-    """C (F) of a block whose current is static(VOUT) plus C dVOUT/dt, and the residual (%)."""
-    time, (vout, current) = fit._check(time, vout, current)
-    keep = (time >= 0.02e-6) & (time <= stop)
-    t, v, i = time[keep], vout[keep], current[keep]
-    slope = np.gradient(v, t)
-    rest = i - np.interp(v, CURVE_LEVELS, static)
-    farad = float(np.sum(rest * slope) / np.sum(slope * slope))
-    if not farad > 0:
-        raise fit.FitError(f"fitted capacitance {farad:g} F is not positive")
-    error = farad * slope - rest
-    return farad, float(100 * np.sqrt(np.mean(error ** 2)) / np.max(np.abs(i)))
 
 
 # ---- detector ------------------------------------------------------------------
@@ -216,25 +202,21 @@ def tap_fit(run, detector):
 
 
 def delays(run, detector, share, tau):
-    """(rising, falling) delay of WAKE after the tap crosses the VREF-scaled thresholds on the fast ramps."""
+    """(rising, falling) delay of WAKE after the tap crosses the VREF-scaled thresholds on the fast ramps.
+
+    The tap is modelled from the start of each ramp's window, where VOUT has been held.
+    """
     waves, corner = detector["waves"], detector[run.temp]
     time, vout = waves["time"], waves["vout"]
     rises, falls = measure.logic_edges(time, waves["wake"], vout)
-    rise = delay(time, vout, waves["vref"], share, tau, corner["rise"], corner["vref0"], rises,
-                 decks.FAST_WINDOW[0], "rise")
-    fall = delay(time, vout, waves["vref"], share, tau, corner["fall"], corner["vref0"], falls,
-                 decks.DETECTOR[7][0], "fall")
-    return rise, fall
-
-
-def delay(time, vout, vref, share, tau, threshold, vref0, edges, after, edge):
-    """WAKE's edge after the tap crosses the VREF-scaled threshold, from a fast ramp."""
-    keep = time >= after
-    t = time[keep]
-    tap = fit.two_share(t, vout[keep], share, tau)
-    level = tap - threshold * vref[keep] / vref0
-    crossing = fit.first_after(fit.edge_times(t, level, 0.0, edge), after, f"tap {edge} crossing")
-    return max(fit.first_after(edges, after, f"WAKE {edge}") - crossing, 0.0)
+    found = []
+    for after, threshold, edges, edge in ((decks.FAST_WINDOW[0], corner["rise"], rises, "rise"),
+                                          (decks.DETECTOR[7][0], corner["fall"], falls, "fall")):
+        keep = time >= after
+        tap = fit.two_share(time[keep], vout[keep], share, tau)
+        level = tap - threshold * waves["vref"][keep] / corner["vref0"]
+        found.append(fit.edge_delay(time[keep], level, edges, after, edge))
+    return tuple(found)
 
 
 # ---- transistor start-up ------------------------------------------------------

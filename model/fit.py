@@ -99,6 +99,22 @@ def capacitance(time, vout, current, window, period):
     return farad, float(100 * np.max(np.abs(model_t - grid)) / (grid[-1] - grid[0]))
 
 
+def block_capacitance(time, vout, current, levels, static, window):
+    """C (F) of a block whose current is static(VOUT) plus C dVOUT/dt over window, and the RMS
+    residual in % of its largest current."""
+    time, (vout, current) = _check(time, vout, current)
+    keep = (time >= window[0]) & (time <= window[1])
+    if keep.sum() < 10:
+        raise FitError("the window holds fewer than ten samples")
+    t, v, i = time[keep], vout[keep], current[keep]
+    slope = np.gradient(v, t)
+    rest = i - np.interp(v, levels, static)
+    farad = float(np.sum(rest * slope) / np.sum(slope * slope))
+    if not farad > 0:
+        raise FitError(f"fitted capacitance {farad:g} F is not positive")
+    return farad, rms_pct((farad * slope - rest) / np.max(np.abs(i)))
+
+
 # ---- curves against VOUT ---------------------------------------------------------
 
 def against(vout, signal, levels):
@@ -243,6 +259,18 @@ def edge_times(time, level, threshold, edge):
         share = (threshold - level[k]) / (level[k + 1] - level[k])
         times.append(float(time[k] + share * (time[k + 1] - time[k])))
     return times
+
+
+def edge_delay(time, level, edges, after, edge):
+    """Time from level crossing zero in the given direction after 'after' to the first of edges after it.
+
+    An edge before the crossing means the level's model is wrong, and fails.
+    """
+    crossing = first_after(edge_times(time, level, 0.0, edge), after, f"{edge} crossing")
+    found = first_after(edges, after, f"{edge} edge")
+    if found < crossing:
+        raise FitError(f"the {edge} edge at {found * 1e6:.3f} us comes before the crossing at {crossing * 1e6:.3f} us")
+    return found - crossing
 
 
 def first_after(times, moment, what):

@@ -284,7 +284,6 @@ class Model:
             out["latch"][k] = state["latch"]
 
         t = 0.0
-        k = 0
         record(0, x)
         while t < stop - 1e-15:
             level = power(t + 1e-15)
@@ -368,8 +367,8 @@ class Model:
                     delay = p.delay_rise if state["raw"] else p.delay_fall
                     pending = [(t + delay, state["raw"])]
                     offset = self.draw()
+            # A step past the event keeps it from firing again at once.
             if fired:
-                x[:] = x  # the event's own state is kept; a step past it avoids re-firing
                 t = t + 1e-13
         return {"time": grid, **out}, rises
 

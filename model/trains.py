@@ -82,7 +82,7 @@ def train_rates(params, code, trains):
 
 
 def wakes(params, code, bursts, stop):
-    record, rises = intwake_model.Model(params, code, seed=SEED).run(bursts, stop)
+    _, rises = intwake_model.Model(params, code, seed=SEED).run(bursts, stop)
     return bool(rises and rises[-1] >= bursts[-1][0])
 
 

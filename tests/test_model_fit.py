@@ -136,3 +136,28 @@ def test_shift_fades_out_above_the_knee():
     assert fit.knee_shift(0.58, 0.1, 0.6) == pytest.approx(0.04)
     assert fit.knee_shift(0.7, 0.1, 0.6) == 0.0
     assert fit.knee_shift(0.7, 0.1, math.inf) == pytest.approx(0.1)
+
+
+def test_block_capacitance_of_a_known_ramp():
+    time = np.linspace(0, 1e-6, 1001)
+    vout = 1.5e6 * time
+    levels = np.linspace(0, 2, 21)
+    static = 1e-6 * levels
+    current = 1e-6 * vout + 2e-12 * 1.5e6
+    farad, residual = fit.block_capacitance(time, vout, current, levels, static, (0.02e-6, 1e-6))
+    assert farad == pytest.approx(2e-12, rel=0.01)
+    assert residual < 1
+    with pytest.raises(fit.FitError):
+        fit.block_capacitance(time, vout, 1e-6 * vout - 2e-12 * 1.5e6, levels, static, (0.02e-6, 1e-6))
+
+
+def test_edge_delay_keeps_its_sign_and_direction():
+    time = np.linspace(0, 4e-6, 4001)
+    level = np.sin(np.pi * time / 2e-6)
+    # the level rises through zero at 0 and 4 us and falls at 2 us
+    assert fit.edge_delay(time, level, [2.1e-6], 1e-6, "fall") == pytest.approx(0.1e-6, abs=2e-9)
+    assert fit.edge_delay(time, -level, [2.3e-6], 1e-6, "rise") == pytest.approx(0.3e-6, abs=2e-9)
+    with pytest.raises(fit.FitError):
+        fit.edge_delay(time, level, [1.9e-6, 3.9e-6], 1.5e-6, "fall")
+    with pytest.raises(fit.FitError):
+        fit.edge_delay(time, level, [], 1e-6, "fall")

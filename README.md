@@ -409,12 +409,13 @@ about 0.3 V of VOUT no gate of the macro holds a node, and a few nA move READY.
 model/intwake_model.py integrates the equations below with scipy's LSODA, between events that
 flip its logic states. Every parameter is fitted at the corner being modelled, by the model
 bench from runs of the blocks alone (benches/model_decks.py), and none from a run of the whole
-macro; only a few margins are fixed and named in the file (READY's 50 mV and 0.3 V, the bands
-over which the reference's branches fade, and the 90% knee). The states and what sets them are listed below.
+macro; only a few values are fixed and named in the files (READY's 50 mV and 0.3 V, the bands
+over which the reference's branches fade, the 90% knee, and the 10 ns in which the reset
+empties RD). The states and what sets them are listed below.
 
 | State | Equation | Fitted from |
 |---|---|---|
-| VOUT | Ceff dVOUT/dt = Irect(VOUT, Pin, VB) - Iload - Iown(VOUT) - Ilim(VOUT, READY, SW) | the rectifier alone with VOUT stepped at eight powers from -20 to 0 dBm and VB held settled, once more with VB at 0 V; Ceff from the rectifier charging cstore from zero, plus the other blocks' charge on a start-up ramp; Iown and Ilim from a 0.1 V/us ramp, with READY held low and high for Ilim |
+| VOUT | Ceff dVOUT/dt = Irect(VOUT, Pin, VB) - Iload - Iown(VOUT) - Ilim(VOUT, READY, SW) | the rectifier alone with VOUT stepped at eight powers from -20 to 0 dBm and VB held settled, once more with VB at 0 V; Ceff from the rectifier charging cstore from zero, plus the other blocks' charge on a start-up ramp; Iown from a 0.1 V/us ramp, Ilim from the limiter alone on ramps of 0.1 V/us with READY held low and 0.05 V/us with READY held high |
 | VB | lag toward its level on the slow ramp, rising and falling time constants | the blocks on a start-up ramp with a gap (below: the gap ramp) |
 | VREF | lag toward VREF_ss(VOUT - shift), the shift fading out once VREF is within 10% of its level; its own shift and time constant falling | the gap ramp: the first start-up and the re-arm for the rise, the decay for the fall |
 | TAP | two shares of VOUT: a fast one through the feed-forward capacitor and the DC share behind a lag | the gap ramp, divided by the rising or falling ratio as HYS stands |
