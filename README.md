@@ -149,8 +149,13 @@ state (section 3.8); in the CI run of commit 5331a8b, with no hold, it followed 
 Against the CI run of commit 7c2f6e2 (1.313, 1.803 and 1.158 us at tt, ss_cold and ff_hot, with
 VREF 17% high at READY at tt) the wake time changes by -0.002, +0.007 and -0.168 us: at ff_hot
 WAKE no longer waits for an overshooting reference, and at ss_cold the margin to 2 us is
-0.19 us, 0.01 us less than before. The ready timer sets these times (section 3.8). At ff_hot VOUT is held near 1.35 V by the start-up clamp until its release after READY, so
-vout_m10dbm there is read on a rising output.
+0.19 us, 0.01 us less than before. The ready timer sets these times (section 3.8). At ff_hot
+VOUT is held near 1.35 V by the start-up clamp until its release after READY, so vout_m10dbm
+there is read on a rising output.
+
+The wake times above and in the t_wake row of section 3 are without mismatch. With mismatch at
+ss_cold some parts wake later than 2 us, and so fail the specification's wake time. The spread
+is the ready timer's, whose current is half of ICMP through small subthreshold mirrors.
 
 VOUT, WAKE and VREF at start-up at the three corners are plotted below (doc/plot_wake.py, from
 the wake bench's records in the CI run of commit 872f96b, which gave the same figures).
@@ -528,6 +533,10 @@ that ends at code 15 always raises range_error there with a steady detector, sin
 confirming trial repeats a passed trial; only a detector that changes before that trial gives
 code 15 without the flag, and the test holds one such case in both. The model's code against
 the transistor trim's at each corner is in the table of section 3.9.
+
+The tester clocks trim_sar at 1 MHz (benches/sar_tester.spice, and the clock period of
+flow/trim_sar.sdc). The detector decides slowly after a code step, so a faster clock can end the
+search at a wrong code.
 
 The rising and falling thresholds of the trim bench over temperature at each corner are plotted
 below (doc/plot_thresholds.py, from the trim bench's runs in the CI run of commit 872f96b).
