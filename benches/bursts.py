@@ -72,7 +72,7 @@ def main():
         print(f"{name}_false_wakes = {count}")
         print(f"false_wakes = {count}")
 
-    run.simulate("bursts", bursts_deck(run, code), minutes=15)
+    run.simulate("bursts", bursts_deck(run, code), minutes=25)
     columns = ("vout", "wake", "ready", "vref")
     count, _ = false_wakes(run.folder / "bursts.txt", columns)
     waves = measure.read_wrdata(run.folder / "bursts.txt", list(columns))

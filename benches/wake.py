@@ -15,6 +15,9 @@ THRESHOLD = 1.20
 # has gone far enough, so its level is read over the microsecond after that.
 HOLD_AFTER_READY = (0.8e-6, 1.8e-6)
 
+SIGNALS = ["VOUT", "WAKE", "xdut.ready", "xdut.vref", "xdut.vb"]
+NAMES = ["vout", "wake", "ready", "vref", "vb"]
+
 
 # ---- burst ---------------------------------------------------------------------
 
@@ -26,35 +29,142 @@ def burst_deck(run, code, dbm, stop, preset):
 {macro.macro_environment()}
 {macro.straps(code)}
 {start}
-{macro.recorded(f"tran 0.1n {stop} 0 0.05n uic", ["VOUT", "WAKE", "xdut.ready", "xdut.vref", "xdut.vb"], "burst")}"""
+{macro.recorded(f"tran 0.1n {stop} 0 0.05n uic", SIGNALS, "burst")}"""
+
+
+# ---- burst after a gap -----------------------------------------------------------
+
+# The gap runs as a deck of its own with a 2 ns step ceiling, since the 0.05 ns that
+# the RF needs would cost as much as the bursts. Each piece starts from the node
+# voltages that ngspice wrote at the end of the one before (wrnodev). The first
+# piece ends RINGDOWN after the envelope falls, when the match has rung out, and
+# the last one starts LEAD before the second burst.
+RINGDOWN = 0.2e-6
+LEAD = 50e-9
+GAP_STEP = 2e-9
+
+# Nodes of the RF generator that its ideal sources drive. KLU refuses an initial
+# condition on a node with no conductance of its own, so these are left out.
+DRIVEN = ("xsrc.env", "xsrc.amp", "xsrc.gen")
+
+
+def piece_deck(run, code, title, source, start, analysis, stop, record):
+    state = carried_state(run.folder / start) if start else ""
+    saved = " ".join(f"v({name})" for name in SIGNALS)
+    lines = [analysis, f"wrdata {record}.txt {saved}"]
+    if stop:
+        lines = [f"stop when time > {stop:g}", *lines, f"wrnodev {record}.ic"]
+    return f"""* whole macro, {title}, trim code {code}
+{run.includes(macro.ROOT / "benches/rfsource.spice", run.kit_inverter())}
+{macro.macro_environment(source=source)}
+{macro.straps(code)}
+{state}
+.save {saved}
+{macro.control(*lines)}"""
+
+
+def carried_state(path):
+    """The initial conditions that a piece wrote, less the driven nodes, as deck lines.
+
+    A missing file, or one without VOUT, fails."""
+    if not path.is_file():
+        raise macro.BenchError(f"{path.name} is missing: ngspice wrote no state")
+    lines = [line for line in path.read_text().splitlines() if line.startswith(".ic ")]
+    kept = [line for line in lines if not any(f"v({node})" in line for node in DRIVEN)]
+    if not any(line.startswith(".ic v(vout) ") for line in kept):
+        raise macro.BenchError(f"{path.name} holds no state for VOUT")
+    return "\n".join(kept)
+
+
+def after_gap(run, code, dbm, first, gap, after):
+    """The joined record of a first burst, a gap with the RF off and a second burst, and the second burst's start."""
+    t_first = TON + first + RINGDOWN
+    t_gap = gap - RINGDOWN - LEAD
+    if t_gap <= 0:
+        raise macro.BenchError(f"a gap of {gap:g} s leaves no room for the ring-down and the lead")
+    pieces = [
+        ("first", f"first burst of {first:g} s at {dbm} dBm", f"rfsource dbm={dbm} ton={TON:g} toff={TON + first:g}",
+         None, f"tran 0.1n {t_first + 20e-9:g} 0 0.05n uic", t_first),
+        ("gap", "RF off", f"rfsource dbm={dbm} ton=1 toff=2", "first.ic",
+         f"tran {GAP_STEP:g} {t_gap + 10 * GAP_STEP:g} 0 {GAP_STEP:g} uic", t_gap),
+        ("burst", f"RF back at {dbm} dBm", f"rfsource dbm={dbm} ton={LEAD:g} toff=1", "gap.ic",
+         f"tran 0.1n {LEAD + after:g} 0 0.05n uic", None),
+    ]
+    records = []
+    for record, title, source, start, analysis, stop in pieces:
+        run.simulate(record, piece_deck(run, code, title, source, start, analysis, stop, record), minutes=15)
+        records.append(measure.read_wrdata(run.folder / f"{record}.txt", NAMES))
+    return join(records), records[0]["time"][-1] + records[1]["time"][-1] + LEAD
+
+
+def join(records):
+    """One record from pieces that each start where the one before ended.
+
+    A later piece's times are shifted by the end of the record so far, and a
+    point at its own time zero, the state it started from, is dropped."""
+    joined = {name: values.copy() for name, values in records[0].items()}
+    for record in records[1:]:
+        keep = record["time"] > 0
+        if keep.sum() < 2:
+            raise measure.MeasureError("a piece of the record holds fewer than two points")
+        offset = joined["time"][-1]
+        for name in joined:
+            tail = record[name][keep] + (offset if name == "time" else 0.0)
+            joined[name] = measure.np.concatenate([joined[name], tail])
+    return joined
+
+
+def return_figures(time, vout, t_on):
+    """VOUT's peak before the RF returns at t_on, and VOUT at that moment."""
+    if not time[0] < t_on < time[-1]:
+        raise measure.MeasureError(f"the RF returns at {t_on:g} s, outside the record")
+    return {"first_vout_peak_v": float(vout[time < t_on].max()),
+            "vout_at_return_v": float(measure.np.interp(t_on, time, vout))}
+
+
+def seconds(text):
+    """A time such as '6u' or '500n' in seconds."""
+    scale = {"u": 1e-6, "n": 1e-9}
+    return float(text[:-1]) * scale[text[-1]] if text[-1] in scale else float(text)
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--dbm", type=float, default=-10)
-    parser.add_argument("--stop", default="6u")
+    parser.add_argument("--stop", default="6u", help="record length; after a first burst, from the second burst's start")
     parser.add_argument("--flag", help="also print wake_ok under this name")
     parser.add_argument("--preset", type=float, default=0.0,
                         help="start with VOUT at this level (V) and every other node discharged")
+    parser.add_argument("--first", help="a first burst of this length (e.g. 0.5u) before the measured one")
+    parser.add_argument("--gap", default="5u", help="RF off between the first burst and the measured one")
     args = parser.parse_args()
-    stop = float(args.stop.replace("u", "e-6"))
+    stop = seconds(args.stop)
+    first = seconds(args.first) if args.first else None
+    gap = seconds(args.gap) if args.first else None
 
     run = macro.Run()
     code, range_error, _ = macro.trim(run)
-    run.simulate("burst", burst_deck(run, code, args.dbm, stop, args.preset), minutes=15)
-    waves = measure.read_wrdata(run.folder / "burst.txt", ["vout", "wake", "ready", "vref", "vb"])
-    figures = measure.wake_figures(waves["time"], waves["vout"], waves["wake"], TON, settle_window=0.5e-6)
+    if first:
+        waves, t_on = after_gap(run, code, args.dbm, first, gap, stop)
+    else:
+        run.simulate("burst", burst_deck(run, code, args.dbm, stop, args.preset), minutes=25)
+        waves, t_on = measure.read_wrdata(run.folder / "burst.txt", NAMES), TON
+    figures = measure.wake_figures(waves["time"], waves["vout"], waves["wake"], t_on, settle_window=0.5e-6)
+    if first:
+        figures.update(return_figures(waves["time"], waves["vout"], t_on))
     if figures["wake_ok"]:
-        figures.update(measure.wake_budget(waves["time"], waves["vout"], waves["ready"], waves["wake"], TON,
+        figures.update(measure.wake_budget(waves["time"], waves["vout"], waves["ready"], waves["wake"], t_on,
                                            level=THRESHOLD))
-        ready = TON + figures["t_ready_us"] * 1e-6
-        figures["startup_hold_v"] = measure.settled(waves["time"], waves["vout"], ready + HOLD_AFTER_READY[0],
-                                                    ready + HOLD_AFTER_READY[1])
+        ready = t_on + figures["t_ready_us"] * 1e-6
         end = waves["time"][-1]
         figures["vref_v"] = measure.settled(waves["time"], waves["vref"], end - 0.5e-6, end)
-        figures["vref_peak_pct"] = measure.vref_peak(waves["time"], waves["vref"], figures["vref_v"])
+        burst = waves["time"] >= t_on
+        figures["vref_peak_pct"] = measure.vref_peak(waves["time"][burst], waves["vref"][burst], figures["vref_v"])
         figures["vref_ready_err_pct"] = measure.vref_errors(waves["time"], waves["vref"], figures["vref_v"], [ready])
         figures["vb_v"] = measure.settled(waves["time"], waves["vb"], end - 0.5e-6, end)
+        if not first:
+            figures["startup_hold_v"] = measure.settled(waves["time"], waves["vout"], ready + HOLD_AFTER_READY[0],
+                                                        ready + HOLD_AFTER_READY[1])
 
     print(f"preset_vout_v = {args.preset:g}")
     print(f"code = {code}")

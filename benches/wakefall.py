@@ -80,7 +80,7 @@ def main():
     code, range_error, _ = macro.trim(run, ramps=(FALL,))
     run.simulate("threshold", threshold_deck(run, code))
     threshold = falling_threshold(run.folder / "threshold.txt")
-    run.simulate("fall", fall_deck(run, code, threshold), minutes=15)
+    run.simulate("fall", fall_deck(run, code, threshold), minutes=25)
     figures = fall_figures(run.folder / "fall.txt", threshold)
 
     print(f"code = {code}")

@@ -76,6 +76,28 @@ XMSP SQ   VSS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29
 XMSB SQ   SX  NB   VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCK  VOUT SX  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
+* ---- collapse reset -------------------------------------------------------------
+* Once VOUT has collapsed between bursts, NB would keep about 0.3 V at ss_cold,
+* drained only by MN1's subthreshold current, and the fall couples SX, SY and PG
+* below VSS. On the next rise MDY and MD would then take the core for running and
+* drain SY and SX at once, and the core would creep up on its own. NH holds VOUT's
+* peak, and XMIP, powered from it, raises RZ once VOUT is near VSS. RZ empties NB and
+* returns SX, SY and PG to VSS, and holds them until XMIN pulls it down as VOUT
+* passes about 0.6 V on the next rise, so the start-up paths act as from zero.
+* After a short burst NH is only about 0.45 V at ss_cold, which sets the sizes:
+* - XMIP is wide and XMIN long, so RZ rises with VOUT still near 0.15 V.
+* - NB's device is lvt and wide, to empty 0.5 pF at that gate drive.
+* - The other three are regular and long. They pull a node up from below VSS but
+*   barely hold one against CK and CKY on a rise.
+XMH  NH   NH   VOUT NH  sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XCH  NH   VSS  sky130_fd_pr__cap_mim_m3_1 w=6 l=6
+XMIP RZ   VOUT NH   NH  sky130_fd_pr__pfet_01v8_lvt w=2    l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMIN RZ   VOUT VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZN NB   RZ   VSS  VSS sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMZP PG   RZ   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZX SX   RZ   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMZY SY   RZ   VSS  VSS sky130_fd_pr__nfet_01v8     w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * ---- tracking of VOUT edges -------------------------------------------------------
 * PG and the sources move with VOUT, and the charge of every capacitance from them to
 * a still node (MN2's drain junction and overlap, the output drains) comes out of

@@ -11,7 +11,8 @@ then measured at its corners and at the crossings of the ranges, and a third rea
 plan for the drawn core added the cases 11 to 17, and runs on the drawn core added M1 to M3.
 The design with its drawn core was then measured at its corners and outside them (the RF
 stopped after WAKE, short burst trains, sf, fs, ss at 70 C and ff at 0 C), and a reading of the
-plan for the model added the cases 18 to 25. The model then closed 20 to 22. Each row gives the failing case, its severity, the
+plan for the model added the cases 18 to 25. The model then closed 20 to 22. A run of a short
+burst followed by a gap added M4. Each row gives the failing case, its severity, the
 fix in the design and the bench or run that covers it. Figures and their runs are in the
 datasheet (README, section 3).
 
@@ -255,3 +256,9 @@ The findings are listed in order of severity.
      - Closed with finding 19: on the ramp the reference current is within 5% by a VOUT of
        0.97 to 1.01 V.
      - startup (ref_ready_ramp_us, vout_ref_ready_v), bursts (start_stall_false_wakes)
+   * - M4
+     - After a 0.5 us burst and a 5 us gap, NB stayed charged and WAKE came 2.24 us after the RF
+       returned at ss_cold.
+     - blocks t_wake in use
+     - A collapse reset in iref empties NB.
+     - rewake

@@ -1,0 +1,122 @@
+# ------------------------------------------------------------------------------
+# test_wake.py  known-answer tests of the wake bench's second-burst figures
+# ------------------------------------------------------------------------------
+import numpy as np
+import pytest
+
+import macro
+import measure
+import wake
+
+
+def second_burst(t_wake, pulse=None):
+    """A burst to 0.86 V that decays to 0.05 V, then RF back at 5.6 us and WAKE at t_wake."""
+    time = np.linspace(0, 9e-6, 9001)
+    first = np.interp(time, [0, 0.1e-6, 0.6e-6, 2.0e-6, 5.6e-6], [0, 0, 0.86, 0.05, 0.05])
+    second = np.clip((time - 5.6e-6) / 1e-6, 0, 1) * 1.55
+    vout = np.maximum(first, second)
+    wake = np.where(time >= t_wake, vout, 0.0)
+    if pulse:
+        wake = np.where((time > pulse[0]) & (time < pulse[1]), vout, wake)
+    return time, vout, wake
+
+
+def test_times_in_seconds():
+    assert wake.seconds("5u") == pytest.approx(5e-6)
+    assert wake.seconds("500n") == pytest.approx(0.5e-6)
+    assert wake.seconds("2e-6") == pytest.approx(2e-6)
+
+
+def test_garbled_time_fails():
+    with pytest.raises(ValueError):
+        wake.seconds("5us")
+
+
+def test_second_burst_wake_time_from_its_own_start():
+    time, vout, high = second_burst(7.85e-6)
+    figures = measure.wake_figures(time, vout, high, t_on=5.6e-6, settle_window=0.5e-6)
+    assert figures["t_wake_us"] == pytest.approx(2.25, abs=0.002)
+    assert figures["early_wake_pulses"] == 0
+    assert figures["wake_ok"] == 1
+
+
+def test_pulse_in_the_first_burst_is_early():
+    time, vout, high = second_burst(7.0e-6, pulse=(0.5e-6, 0.55e-6))
+    figures = measure.wake_figures(time, vout, high, t_on=5.6e-6, settle_window=0.5e-6)
+    assert figures["early_wake_pulses"] == 1
+    assert figures["wake_ok"] == 0
+    assert figures["t_wake_us"] == pytest.approx(1.4, abs=0.002)
+
+
+def test_first_peak_and_level_at_return():
+    time, vout, _ = second_burst(8e-6)
+    figures = wake.return_figures(time, vout, 5.6e-6)
+    assert figures["first_vout_peak_v"] == pytest.approx(0.86, abs=0.002)
+    assert figures["vout_at_return_v"] == pytest.approx(0.05, abs=0.002)
+    late = wake.return_figures(time, vout, 6.6e-6)
+    assert late["first_vout_peak_v"] == pytest.approx(1.55, abs=0.01)
+
+
+def test_return_outside_the_record_fails():
+    time, vout, _ = second_burst(8e-6)
+    with pytest.raises(measure.MeasureError):
+        wake.return_figures(time, vout, 9.5e-6)
+
+
+# ---- pieces of a record --------------------------------------------------------
+
+def piece(start, stop, level, first_time=0.0):
+    time = np.linspace(first_time, stop - start, 5)
+    return {"time": time, "vout": np.full_like(time, level)}
+
+
+def test_pieces_join_end_to_end():
+    joined = wake.join([piece(0, 1e-6, 0.8), piece(0, 4e-6, 0.1), piece(0, 2e-6, 1.5)])
+    assert joined["time"][-1] == pytest.approx(7e-6)
+    assert np.all(np.diff(joined["time"]) > 0)
+    assert len(joined["time"]) == 5 + 4 + 4
+    assert np.interp(3e-6, joined["time"], joined["vout"]) == pytest.approx(0.1)
+    assert np.interp(6.5e-6, joined["time"], joined["vout"]) == pytest.approx(1.5)
+
+
+def test_piece_without_a_point_at_zero_keeps_its_first_point():
+    joined = wake.join([piece(0, 1e-6, 0.8), piece(0, 1e-6, 0.2, first_time=2e-11)])
+    assert len(joined["time"]) == 10
+    assert joined["time"][5] == pytest.approx(1e-6 + 2e-11)
+
+
+def test_piece_of_one_point_fails():
+    short = {"time": np.array([0.0, 1e-9]), "vout": np.array([0.1, 0.1])}
+    with pytest.raises(measure.MeasureError):
+        wake.join([piece(0, 1e-6, 0.8), short])
+
+
+STATE = """* Intermediate Transient Solution
+* Recorded at simulation time: 8e-07
+.ic v(rf) = -9.9e-06
+.ic v(vout) = 0.876896
+.ic v(xsrc.env) = 0
+.ic v(xsrc.amp) = 0.2
+.ic v(xsrc.gen) = 0
+.ic v(xsrc.xmatch.n1) = -6.3e-06
+.ic v(xdut.xiref.nb) = 0.44
+"""
+
+
+def test_state_keeps_every_node_but_the_driven_ones(tmp_path):
+    path = tmp_path / "first.ic"
+    path.write_text(STATE)
+    lines = wake.carried_state(path).splitlines()
+    assert ".ic v(vout) = 0.876896" in lines
+    assert ".ic v(xsrc.xmatch.n1) = -6.3e-06" in lines
+    assert len(lines) == 4
+    assert not any("xsrc.env" in line or "xsrc.amp" in line or "xsrc.gen" in line for line in lines)
+
+
+def test_missing_or_empty_state_fails(tmp_path):
+    with pytest.raises(macro.BenchError):
+        wake.carried_state(tmp_path / "gap.ic")
+    path = tmp_path / "gap.ic"
+    path.write_text("* Intermediate Transient Solution\n.ic v(rf) = 0\n")
+    with pytest.raises(macro.BenchError, match="VOUT"):
+        wake.carried_state(path)

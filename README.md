@@ -31,7 +31,7 @@ The cells are listed in the table below, one file each under cells/.
 | rect | RF VB VOUT VSS | Dickson of six diode-connected nfet_01v8_lvt, MIM coupling and storage, RC from VB to the stage-1 shunt gate |
 | replica | VREP VSS | diode-connected nfet_01v8_lvt with the shunt device's length |
 | follower | VOUT IN OUT VSS | self-biased PMOS-input five-transistor OTA as a unity-gain follower |
-| iref | VOUT VREF IREP ICMP ILIM VSS | degenerated beta-multiplier reference with start-up, VREF near 0.69 V and three current outputs |
+| iref | VOUT VREF IREP ICMP ILIM VSS | degenerated beta-multiplier reference with start-up and collapse reset, VREF near 0.69 V and three current outputs |
 | limiter | VOUT VREF ILIM READY VSS | regulating clamp referred to VREF, start-up clamp while READY is low, fast path while READY is high |
 | divider | VOUT TAP TRIM3 TRIM2 TRIM1 TRIM0 HYS VSS | 6 Mohm res_xhigh_po string, 16 taps through a switch tree, hysteresis segment |
 | wakecmp | VOUT INP INM ICMP TRST WAKE HYS READY VSS | preamp held in its "below" state until READY, output stage and time-qualified READY |
@@ -592,6 +592,7 @@ fix and the bench that covers it. Their state is summarised below.
 | M1 | WAKE pulse on a stalled ramp at ff_hot | fixed (bursts) |
 | M2 | a 0.1 ns step ceiling costs 7% | kept at 0.05 ns |
 | M3 | reference current 5.9% high on the ss_cold ramp | fixed with 19 |
+| M4 | slow wake after a short burst and a gap | fixed: collapse reset in iref (rewake) |
 
 ## 4. Set-up
 
@@ -627,6 +628,7 @@ fewer corners.
 |---|---|---|
 | wake | command | trim at 27 C through d_cosim, then a -10 dBm burst on the whole macro from zero state |
 | sens | command | the same at -18 dBm, from a preset state (VOUT at 1.10 V, every other node at 0 V, printed as preset_vout_v) for 4 us |
+| rewake | command | trim at 27 C, then a 0.5 us burst at -10 dBm from zero state, 5 us with the RF off and the RF back on at -10 dBm for 2.5 us, the gap run as a piece of its own (section 3.1) |
 | bursts | command | trim, VOUT forced through an ending burst and a stall at 1.12 V, a zero-state ramp that stalls at 1.00 V, then three -10 dBm bursts with gaps |
 | wakefall | command | trim at 27 C, then -10 dBm from zero state until WAKE has been high for 1 us, then the RF off, recorded until WAKE falls or VOUT is below 0.7 V |
 | trim | command | trim at 27 C, then threshold ramps at 0, 27 and 70 C across the trimmed window and the untrimmed threshold that the found code implies, with 20 mismatch samples at tt |

@@ -72,6 +72,9 @@ ones say so and stand in signoff/pending too.
 | A capacitive share across every segment of the divider string, each capacitor in proportion to 1/R of its segment, left the tap's high-frequency share about 4% off its DC share, and the tap then crept back over about 1 us after a fall (scratch deck of the divider with VOUT forced). | The switch tree and the hysteresis segment load the taps unequally, so no set of segment capacitors matches the string at every code. | One feed-forward capacitor from VOUT to TAP (XCFF, 140 fF), which cancels the comparator's input load on TAP and leads by about 30 ns. |
 | READY came early after a burst at ff_hot (timer node left at 0.29 V). | The peak-hold capacitor bled away before the timer node emptied. | A larger peak-hold capacitor. |
 | An lvt XMGP in the limiter leaked 0.53 uA at 1.45 V at ff_hot. | Low threshold at the fast hot corner. | Reverted to a regular pfet. |
+| After a 0.5 us burst at -10 dBm and 5 us with the RF off, WAKE came 2.24 us after the RF returned at ss_cold, against 1.81 us from zero, and 2.23 us after a 2.3 us gap (the rewake bench, `signoff sim signoff/intwake.toml rewake --corner tt,ss_cold,ff_hot` on commit c8cd593 with the bench added, gave 1.18 and 0.86 us at tt and ff_hot). | VOUT fell to near 0 V in the gap, but NB kept 0.29 V, drained only by MN1's subthreshold current, and the fall coupled SX, SY and PG below VSS. On the next rise MDY and MD took NB for a running core and drained SY and SX from the start, so MS did not pull PG down and the core crept up on its own. In a scratch deck of iref alone driven by that run's VOUT, VREF was 0.44 V 1 us after the RF returned, against 0.78 V from zero on the same VOUT. The ready timer waits for VREF, so READY came 0.45 us late. | A collapse reset in iref. NH holds VOUT's peak, an inverter powered from NH raises RZ once VOUT is near VSS, and RZ empties NB and returns SX, SY and PG to VSS until VOUT passes about 0.6 V on the next rise, so the start-up paths act as from zero (datasheet, section 3.1). |
+| An nfet on NB gated by the ready reset's RG (wakecmp) woke at 1.73 us after the 5 us gap at ss_cold, but on the second burst at tt VREF overshot by 15.7% and stood 4.8% high when READY rose (rewake bench at tt and ss_cold on a copy with that device and an RG port). | RG is cleared only as VOUT passes about 0.7 V, so NB was held at VSS while MS held PG low and the mirror ran at its full current, and SX, SY and PG still started below VSS. In scratch copies of that run with behavioural switches released at a VOUT of 0.3 V, a reset of NB alone overshot by 15.6% at tt, and one that also returned SX, SY and PG to VSS overshot by 0.7% and woke at 1.30 us, as from zero. | The reset returns all four nodes and is released by VOUT itself, inside iref (row above). |
+| The first collapse reset inside iref, with XMIP at 0.42 um and XMIN at 1 um (both L 0.5 um), woke at 1.73 us after the 5 us gap at ss_cold but at 2.23 us after a 2.3 us gap (rewake bench with a 2.3 us gap at ss_cold, on a copy with those sizes). | After a 0.85 V peak NH holds only about 0.5 V at ss_cold, so XMIP, with its gate on VOUT, conducted only once VOUT was within a few tens of mV of VSS. The 2.3 us gap reached that level only at its end, and RZ rose too late to empty NB. | XMIP at W 2 um and XMIN at L 2 um. RZ rises with VOUT near 0.15 V and falls only as VOUT passes about 0.6 V on the next rise, so NB is also emptied during the early rise. The wake after the 2.3 us gap came at 1.20, 1.75 and 1.06 us at tt, ss_cold and ff_hot (same bench on a copy with the cell as committed). |
 
 ## 4. Benches
 
@@ -84,6 +87,8 @@ ones say so and stand in signoff/pending too.
 | The -18 dBm run took 23 minutes for 15 us. | The whole macro costs about 1.5 minutes per microsecond of RF on a loaded machine. | The run first stopped at 10 us, where VOUT was 0.51 V and still rising by about 10 mV/us. It now starts from a preset state (VOUT at 1.10 V, every other node at 0 V, printed as preset_vout_v) and runs 4 us, in which VOUT falls to 0.61 V at tt, so -18 dBm cannot hold the output near the threshold (`signoff sim signoff/intwake.toml sens --corner tt`, commit 1e3b924). |
 | The first wakefall deck ended with "v(end): no such node". | ngspice's `stop when` reads a node that is saved, and the deck saved only the recorded signals. | recorded() saves the stop node beside the signals. |
 | Each ngspice run of most benches ran on two threads. | ngspice here is built with OpenMP, whose default is two threads a run, and the decks of the command benches (trim, wake, sens, bursts) and of limit, iq and pce did not set num_threads. A scratch stall deck took 7.29 s of CPU on two threads and 4.06 s on one, in the same 4.2 s. | Every deck sets num_threads=1. |
+| The rewake bench as one transient of 8.6 us ran past its 15-minute limit at every corner with eight runs at once (`signoff sim signoff/intwake.toml rewake wake --corner tt,ss_cold,ff_hot` with other benches, on a copy with the collapse reset). | The 0.05 ns step ceiling that the RF needs held through the 5 us gap with the RF off, which then cost about as much per microsecond as a burst. | The gap runs as a deck of its own at a 2 ns ceiling, and each piece starts from the node voltages that the piece before wrote with wrnodev. KLU refuses an initial condition on a node with no conductance of its own, so the RF generator's source-driven nodes are left out. After a 2.3 us gap the pieces woke at 1.2036 and 1.7523 us at tt and ss_cold, against 1.2036 and 1.7527 us in one transient. |
+| The bursts bench's three-burst deck ran past its 15-minute limit at ff_hot with five runs at once, and took 12.8 minutes at ss_cold (`signoff sim signoff/intwake.toml bursts --corner ss_cold,ff_hot`, on a copy with the collapse reset). | The deck needs 0.05 ns steps over 8.8 us, about 176,000 time points, and this machine ran about 83 s per microsecond. The first 3 us of the ss_cold deck took 249 s with the collapse reset and 260 s without it, 60,023 time points each, so the circuit change does not set the time. | The whole-macro decks of the wake, wakefall and bursts benches may run 25 minutes, inside the 30 minutes that signoff gives a run, so that only a hung run trips the limit. |
 
 ## 5. Model
 
