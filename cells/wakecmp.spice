@@ -82,7 +82,7 @@ XMQ  RG   VOUT PK  PK   sky130_fd_pr__pfet_01v8_lvt w=4    l=0.5  ad=1.16 as=1.1
 XMK  RD   RG   VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=2    l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMG  RG   VOUT VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* ---- decision held low until READY ----------------------------------------------
+* ---- decision held low until READY and during TRST -------------------------------
 * While READY is low, RB ties PA to the tail node TL, which is the preamp's
 * "below" state, so the comparator leaves every start-up with WAKE low and decides
 * "above" only once READY is up. With a reference that rises from below, PA
@@ -91,7 +91,11 @@ XMG  RG   VOUT VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.12 as=0.1
 * of 30 to 40 ns through at a VOUT of 1.00 to 1.03 V at ff_hot. XMF goes to TL,
 * not VSS: at VSS the pair's sources fell with it, XM2's gate on VREF went into
 * strong inversion, and at ss_cold READY came 0.09 us later and WAKE at 2.05 us.
+* XMFT does the same while TRST is high, so each trim trial decides from "below":
+* from "above", a threshold a few mV over the forced 1.20 V is too small an
+* overdrive to flip the preamp within the reset, and the hysteresis holds WAKE.
 XMF  PA   RB   TL  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMFT PA   TRST TL  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * ---- ready buffer ---------------------------------------------------------------
 XMA1 RB   RD   VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -34,7 +34,7 @@ The cells are listed in the table below, one file each under cells/.
 | iref | VOUT VREF IREP ICMP ILIM VSS | degenerated beta-multiplier reference with start-up and collapse reset, VREF near 0.69 V and three current outputs |
 | limiter | VOUT VREF ILIM READY VSS | regulating clamp referred to VREF, start-up clamp while READY is low, fast path while READY is high |
 | divider | VOUT TAP TRIM3 TRIM2 TRIM1 TRIM0 HYS VSS | 6 Mohm res_xhigh_po string, 16 taps through a switch tree, hysteresis segment |
-| wakecmp | VOUT INP INM ICMP TRST WAKE HYS READY VSS | preamp held in its "below" state until READY, output stage and time-qualified READY |
+| wakecmp | VOUT INP INM ICMP TRST WAKE HYS READY VSS | preamp held in its "below" state until READY and while TRST is high, output stage and time-qualified READY |
 | cstore | VOUT VSS | 4 pF of MIM |
 
 cells/intwake.spice wires the leaves with their inter-block wire loads. rtl/trim_sar.sv is the
@@ -50,7 +50,7 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 | VOUT | output | stored supply, 0 to 1.95 V, forced to 1.20 V by the tester during trim |
 | WAKE | output | wake flag, CMOS from VOUT |
 | TRIM3..TRIM0 | input | threshold code, a higher code giving a higher threshold, strapped to VOUT or VSS in use |
-| TRST | input | detector reset, high forces WAKE low and the divider to its rising state |
+| TRST | input | detector reset, high forces WAKE low, the comparator to its "below" state and the divider to its rising state |
 | VSS | ground | substrate and RF return |
 
 ## 3. Results
