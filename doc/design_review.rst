@@ -12,7 +12,7 @@ plan for the drawn core added the cases 11 to 17, and runs on the drawn core add
 The design with its drawn core was then measured at its corners and outside them (the RF
 stopped after WAKE, short burst trains, sf, fs, ss at 70 C and ff at 0 C), and a reading of the
 plan for the model added the cases 18 to 25. The model then closed 20 to 22. A run of a short
-burst followed by a gap added M4. Each row gives the failing case, its severity, the
+burst followed by a gap added M4, and a mismatch run of the trim after it added M5. Each row gives the failing case, its severity, the
 fix in the design and the bench or run that covers it. Figures and their runs are in the
 datasheet (README, section 3).
 
@@ -170,7 +170,7 @@ The findings are listed in order of severity.
        across the divider's upper string; a faster comparator fall, with a tail of four times
        ICMP and a 1 by 1 um load whose mirror pole no longer holds the decision back; a
        hysteresis segment of 4.4% of the string, which raises the falling threshold. WAKE now
-       falls at 1.029, 1.020 and 1.026 V at tt, ss_cold and ff_hot. More share cost VREF's settling at READY
+       falls at 1.026, 1.017 and 1.007 V at tt, ss_cold and ff_hot. More share cost VREF's settling at READY
        and the limiter's phase margin, and a 280 fF feed-forward capacitor broke the trim at fs.
      - wakefall (wake_fall_vout, own row, every corner)
    * - 19
@@ -182,8 +182,8 @@ The findings are listed in order of severity.
        its final level. The source resistors lie over an n-well on VOUT, and the ready timer's
        capacitor is mostly a gate. While READY is low the comparator's preamp is held in its
        "below" state, so a reference that rises from below leaves no stale "above" decision
-       for READY to let through. VREF's error at READY is now 0.5, 1.2 and 3.5% at tt, ss_cold and ff_hot,
-       t_wake 1.311, 1.810 and 0.990 us, and the bursts bench's stalls give no WAKE pulse.
+       for READY to let through. VREF's error at READY is now 0.6, 1.3 and 3.7% at tt, ss_cold and ff_hot,
+       t_wake 1.316, 1.813 and 0.994 us, and the bursts bench's stalls give no WAKE pulse.
      - wake (vref_peak_pct, vref_ready_err_pct, vref_at_ready, own row), bursts, startup
    * - 20
      - The model's rate rules count normal operation as failures.
@@ -198,8 +198,7 @@ The findings are listed in order of severity.
      - wrong trim code from the model
      - The model's thresholds come from 10 mV/us ramps and its delays from ramps at 1.5 and
        0.7 V/us, with the tap as two shares of VOUT. The model's code matches the transistor
-       trim at tt and ss_cold and is one lower at ff_hot, where the ramp threshold at code 8
-       lies 3.4 mV above the trim level.
+       trim at every corner.
      - tests/test_procedure.py (the Python search against the RTL in Icarus, same codes, flags
        and trials in range and beyond both ends); the model bench's code_difference
    * - 22
@@ -262,3 +261,9 @@ The findings are listed in order of severity.
      - blocks t_wake in use
      - A collapse reset in iref empties NB.
      - rewake
+   * - M5
+     - Each trim trial started from the previous decision; from "above", a threshold a few mV
+       over 1.20 V did not flip the preamp within the reset, and codes ended up to 14 mV high.
+     - costs margin on vth_trimmed_mismatch
+     - XMFT holds the preamp "below" while TRST is high.
+     - trim (vth_trimmed_mismatch)

@@ -2,7 +2,10 @@
 # ------------------------------------------------------------------------------
 # plot_wake.py  plots a wake bench record for the datasheet
 # ------------------------------------------------------------------------------
-"""Draws VOUT, WAKE and VREF of wake-bench runs (their burst.txt) into a small PNG."""
+"""Draws VOUT, WAKE and VREF of wake-bench runs (their burst.txt) into a small PNG.
+
+A record given as several files separated by commas (the rewake bench's
+first.txt, gap.txt and burst.txt) is joined into one, as the bench joins it."""
 
 import argparse
 import sys
@@ -15,11 +18,19 @@ import matplotlib.pyplot as plt
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
+import wake  # noqa: E402
+
+NAMES = ["vout", "wake", "ready", "vref", "vb"]
+
+
+def record(paths):
+    """One record from a file, or from pieces named one after another."""
+    return wake.join([measure.read_wrdata(path, NAMES) for path in paths.split(",")])
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("records", nargs="+", help="CORNER=path/to/burst.txt")
+    parser.add_argument("records", nargs="+", help="CORNER=path/to/burst.txt[,next piece...]")
     parser.add_argument("--out", default="doc/wake.png")
     parser.add_argument("--title", default="")
     args = parser.parse_args()
@@ -27,7 +38,7 @@ def main():
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for item in args.records:
         corner, _, path = item.partition("=")
-        waves = measure.read_wrdata(path, ["vout", "wake", "ready", "vref", "vb"])
+        waves = record(path)
         line, = axis.plot(waves["time"] * 1e6, waves["vout"], label=f"VOUT {corner}")
         axis.plot(waves["time"] * 1e6, waves["wake"], "--", color=line.get_color(), label=f"WAKE {corner}")
         axis.plot(waves["time"] * 1e6, waves["vref"], ":", color=line.get_color(), label=f"VREF {corner}")

@@ -56,11 +56,11 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 ## 3. Results
 
 Every figure of a circuit below comes from one run of `.ci/run` (which calls `signoff run` on
-each configuration in signoff/) on a fresh clone of commit f94d924 with an empty HOME, on the
+each configuration in signoff/) on a fresh clone of commit 8bcfcdd with an empty HOME, on the
 machine's eight cores, with the three corners tt, ss_cold and ff_hot, unless it names another
-run. The circuits have not changed since that commit. The model's figures come from `make
-model-trains` on a fresh clone of commit f2a7043 (section 3.9), whose model bench is the one
-that CI runs. The core (rectifier, replica and follower) is drawn, and every bench that holds
+run. The circuits have not changed since that commit. The model's figures come from the model
+bench of the same run (section 3.9), and its burst trains from `make model-trains` on a fresh
+clone of commit 8bcfcdd (section 3.10). The core (rectifier, replica and follower) is drawn, and every bench that holds
 one of its cells runs the extracted netlist with capacitance (section 6). The reference,
 limiter, divider, comparator and storage capacitor are schematics with junction areas and
 estimated wire loads. "Extracted core" in the table means that mix, and "schematic" a bench of
@@ -70,22 +70,22 @@ lies.
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | extracted core | met |
-| t_wake, RF on at -10 dBm to WAKE (us) | at most 2 | 1.810 | ss_cold (tt 1.311, ff_hot 0.990) | extracted core | met |
+| t_wake, RF on at -10 dBm to WAKE (us) | at most 2 | 1.813 | ss_cold (tt 1.316, ff_hot 0.994) | extracted core | met |
 | wake_clean, early WAKE pulses | 0 | 0 | every corner | extracted core | met |
-| vout_m10dbm, output at -10 dBm into 2 uA (V) | at least 1.35 | 1.411 | ff_hot (tt 1.539, ss_cold 1.645) | extracted core | met |
+| vout_m10dbm, output at -10 dBm into 2 uA (V) | at least 1.35 | 1.410 | ff_hot (tt 1.539, ss_cold 1.645) | extracted core | met |
 | comp_benefit, compensated over grounded current | at least 1.3 | 1.128 | tt | extracted core | out of reach |
-| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.179 to 1.205 | corners, 0 to 70 C | extracted core | met |
-| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.162 to 1.219 | tt, 0 to 70 C | extracted core | met |
-| vth_untrimmed, code 8 (V, reported) | none | 1.179 to 1.205 | corners, 0 to 70 C | extracted core | measured |
-| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.140 to 1.230 | tt, 0 to 70 C | extracted core | measured |
-| hysteresis (mV) | at least 50 | 57.7 | ff_hot 27 C | extracted core | met |
+| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.180 to 1.193 | corners, 0 to 70 C | extracted core | met |
+| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.172 to 1.207 | tt, 0 to 70 C | extracted core | met |
+| vth_untrimmed, code 8 (V, reported) | none | 1.180 to 1.205 | corners, 0 to 70 C | extracted core | measured |
+| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.144 to 1.227 | tt, 0 to 70 C | extracted core | measured |
+| hysteresis (mV) | at least 50 | 58.1 | ff_hot 0 C | extracted core | met |
 | limiter, highest output at 0 dBm (V) | at most 1.95 | 1.755 | ss_cold | extracted core | met |
 | own_current at 1.20 V (uA) | at most 1.8 | 1.648 | tt | extracted core | met |
-| model_startup, model against transistor start-up at -10 dBm (%, section 3.9) | at most 15 | 3.87 | tt (ss_cold 3.58, ff_hot 5.16) | model against extracted core | met |
+| model_startup, model against transistor start-up at -10 dBm (%, section 3.9) | at most 15 | 3.96 | tt (ss_cold 3.74, ff_hot 4.99) | model against extracted core | met |
 | follower_pm (deg) | at least 60 | 91.6 | ss_cold | extracted follower | met |
-| ref_startup (us) | at most 1.0 | 0.730 | ss_cold | extracted core | met |
-| follower_startup (us) | at most 2.0 | 1.095 | ss_cold | extracted core | met |
-| limiter_pm (deg) | at least 45 | 51.9 | ss_cold | schematic | met |
+| ref_startup (us) | at most 1.0 | 0.692 | tt | extracted core | met |
+| follower_startup (us) | at most 2.0 | 1.123 | ss_cold | extracted core | met |
+| limiter_pm (deg) | at least 45 | 52.1 | ss_cold | schematic | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0 | logic | RTL | met |
 | flow_violations, slack_slow, slack_fast (ns) | 0, at least 0 | 0, 4.535, 0.257 | flow | gate netlist | met |
 | wake_m18dbm (stretch, from a preset VOUT of 1.10 V) | 1 | 0 | tt | extracted core | missed |
@@ -96,8 +96,10 @@ The project's own rows, from the design review, are listed next.
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold and ff_hot | extracted core | met |
-| wake_fall_vout, VOUT when WAKE falls after the RF stops (V) | at least 1.00 | 1.020 | ss_cold (tt 1.029, ff_hot 1.026) | extracted core | met |
-| vref_at_ready, VREF's error when READY rises (%) | at most 5 | 3.5 | ff_hot (tt 0.5, ss_cold 1.2) | extracted core | met |
+| rewake_t_wake, RF back on at -10 dBm after a 0.5 us burst and 5 us off, to WAKE (us, section 3.1) | at most 2 | 1.739 | ss_cold (tt 1.235, ff_hot 0.866) | extracted core | met |
+| rewake_clean, WAKE pulses before the second burst's wake edge | 0 | 0 | every corner | extracted core | met |
+| wake_fall_vout, VOUT when WAKE falls after the RF stops (V) | at least 1.00 | 1.007 | ff_hot (tt 1.026, ss_cold 1.017) | extracted core | met |
+| vref_at_ready, VREF's error when READY rises (%) | at most 5 | 3.7 | ff_hot (tt 0.6, ss_cold 1.3) | extracted core | met |
 | pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | extracted core | out of reach |
 | device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.923 | ss_cold | extracted core | met |
 | limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.753 | ss_cold | extracted core | met |
@@ -106,22 +108,21 @@ The project's own rows, from the design review, are listed next.
 | limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.827 | tt | schematic | met |
 | startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.608 | ff_hot | schematic | met |
 | startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | schematic | met |
-| model_fit_residual, largest RMS residual of the model's block fits (%, section 3.9) | at most 15 | 12.11 | ss_cold (tt 6.74, ff_hot 6.34) | model against extracted core | met |
+| model_fit_residual, largest RMS residual of the model's block fits (%, section 3.9) | at most 15 | 12.43 | ss_cold (tt 6.74, ff_hot 6.32) | model against extracted core | met |
 | rect_current, rectifier into 1.20 V at -10 dBm (uA) | at least 10 | 11.56 | ss_cold | extracted rect | met |
 | replica_voltage, replica at 50 nA (V) | 0.2 to 0.5 | 0.231 | ff_hot | extracted replica | met |
 | follower_offset, follower (mV) | -10 to 10 | 1.79 | ss_cold | extracted follower | met |
 
-The planted faults (the limiter sense-divider swap, the logic range-flag slip and the replica
-drawn at L 0.18 um) were all caught. The run ended SIGNOFF PASS for rect, replica and follower
-and SIGNOFF OPEN for intwake, and its wall time was 1,208 s. The fault that the model catches,
-the reference's ICMP and ILIM outputs swapped at the top level (section 3.9), failed
-model_startup with 26.8% at tt in the release run of section 3.12, as the other two faults of
-signoff/intwake.toml failed their rows there.
+The planted faults (the limiter sense-divider swap, the logic range-flag slip, the reference's
+ICMP and ILIM outputs swapped at the top level, and the replica drawn at L 0.18 um) were all
+caught; the swapped outputs failed model_startup with 26.8% at tt (section 3.9). The run ended
+SIGNOFF PASS for rect, replica and follower and SIGNOFF OPEN for intwake, with 201 tests
+passed, and its wall time was 3,924 s.
 
-vth_trimmed_mismatch keeps only 1.8 mV at its low end (tt, 0 C, mean less 3 sigma of 20
-samples); with the comparator's 2 by 2 um load it kept 6.4 mV (CI run of commit 5331a8b), and
-the trim span's margin fell the same way (section 3.3). The 1 by 1 um load is what WAKE's fall
-needs (section 3.8).
+vth_trimmed_mismatch keeps 11.6 mV at its low end (tt, 0 C, mean less 3 sigma of 20 samples).
+The comparator's preamp is held in its "below" state while TRST is high, so each trial of the
+trim search decides from below (section 3.11). Over the 20 samples the trimmed threshold's sigma
+is 4.6 to 5.0 mV against 11.4 to 13.7 mV untrimmed, and the codes run from 7 to 10.
 
 The bursts bench gives no WAKE pulse at ss_cold or ff_hot, on the stall at 1.12 V after a decay
 from 1.10 to 0.40 V, on the zero-state ramp to 1.00 V that stalls, or in the burst train (section
@@ -138,18 +139,15 @@ read as logic levels of VOUT. The start-up clamp's holding level is VOUT average
 
 | Corner | Code | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VOUT at READY (V) | Start-up clamp hold (V) | VOUT at 6 us (V) | VREF (V) | VREF peak (%) | VREF error at READY (%) | VB (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 8 | 0.668 | 1.274 | 1.311 | 1.489 | 1.518 | 1.539 | 0.702 | 1.4 | 0.5 | 0.356 |
-| ss_cold | 8 | 0.758 | 1.788 | 1.810 | 1.623 | 1.640 | 1.645 | 0.700 | 5.6 | 1.2 | 0.436 |
-| ff_hot  | 8 | 0.585 | 0.931 | 0.990 | 1.326 | 1.352 | 1.411 | 0.702 | 0.2 | 3.5 | 0.250 |
+| tt      | 8 | 0.675 | 1.278 | 1.316 | 1.491 | 1.518 | 1.539 | 0.702 | 1.5 | 0.6 | 0.356 |
+| ss_cold | 8 | 0.767 | 1.790 | 1.813 | 1.627 | 1.640 | 1.645 | 0.700 | 5.9 | 1.3 | 0.436 |
+| ff_hot  | 7 | 0.594 | 0.937 | 0.994 | 1.317 | 1.352 | 1.410 | 0.702 | 0.2 | 3.7 | 0.250 |
 
 VREF peak is VREF's largest excursion above its settled value and VREF error at READY its
 distance from it when READY rises. READY sets the wake time at every corner. WAKE follows it by
-37, 22 and 59 ns at tt, ss_cold and ff_hot, the comparator's decision from its held "below"
-state (section 3.8); in the CI run of commit 5331a8b, with no hold, it followed within 1 ns.
-Against the CI run of commit 7c2f6e2 (1.313, 1.803 and 1.158 us at tt, ss_cold and ff_hot, with
-VREF 17% high at READY at tt) the wake time changes by -0.002, +0.007 and -0.168 us: at ff_hot
-WAKE no longer waits for an overshooting reference, and at ss_cold the margin to 2 us is
-0.19 us, 0.01 us less than before. The ready timer sets these times (section 3.8). At ff_hot
+38, 23 and 57 ns at tt, ss_cold and ff_hot, the comparator's decision from its held "below"
+state (section 3.8); in the CI run of commit 5331a8b, with no hold, it followed within 1 ns. At
+ss_cold the margin to 2 us is 0.19 us. The ready timer sets these times (section 3.8). At ff_hot
 VOUT is held near 1.35 V by the start-up clamp until its release after READY, so vout_m10dbm
 there is read on a rising output.
 
@@ -158,18 +156,45 @@ ss_cold some parts wake later than 2 us, and so fail the specification's wake ti
 is the ready timer's, whose current is half of ICMP through small subthreshold mirrors.
 
 VOUT, WAKE and VREF at start-up at the three corners are plotted below (doc/plot_wake.py, from
-the wake bench's records in the CI run of commit 872f96b, which gave the same figures).
+the wake bench's records in the same CI run).
 
 ![start-up at -10 dBm](doc/wake.png)
+
+The rewake bench runs the same trim, then a 0.5 us burst at -10 dBm from zero state, 5 us with
+the RF off and the RF back on at -10 dBm for 2.5 us. The first burst lifts VOUT to 0.95, 0.85 and
+1.05 V at tt, ss_cold and ff_hot, too little for WAKE, and the gap brings it back to 2 mV or
+less. The second burst's figures are listed below (same CI run, extracted core), with times
+from the second envelope's 50% point.
+
+| Corner | Code | First peak (V) | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VREF peak (%) | VREF error at READY (%) |
+|---|---|---|---|---|---|---|---|
+| tt      | 8 | 0.946 | 0.621 | 1.197 | 1.235 | 1.7 | 1.0 |
+| ss_cold | 8 | 0.852 | 0.709 | 1.715 | 1.739 | 6.2 | 1.5 |
+| ff_hot  | 7 | 1.049 | 0.575 | 0.809 | 0.866 | 0.5 | 0.8 |
+
+The reference's collapse reset makes the second start-up act as one from zero. iref holds
+VOUT's peak on a node of its own, and an inverter powered from that node raises a reset once
+VOUT is near VSS. The reset empties the core's gate node and returns the start-up paths' nodes
+to VSS until VOUT passes about 0.6 V on the next rise. With shorter gaps at ss_cold the second
+wake came 1.636, 1.746 and 1.752 us after the RF returned for gaps of 0.5, 1 and 2.3 us, and
+1.651 us after a 0.65 us burst and a 2.3 us gap (the rewake bench with the burst or gap changed,
+`signoff sim signoff/intwake.toml rewake --corner ss_cold` on copies of commit a5f0191, whose
+circuits differ from commit 8bcfcdd only in the trim reset of section 3.11). The bench runs the
+two bursts with the 0.05 ns step ceiling and the gap, with the RF off, as a transient of its own
+with a 2 ns ceiling, started from the node voltages at the first burst's end (the source's
+envelope states left out), and joins the three records. VOUT, WAKE and VREF over the sequence
+are plotted below (doc/plot_wake.py, from the rewake bench's records in the same CI run).
+
+![wake after a short burst and a gap](doc/rewake.png)
 
 ### 3.2 Gate RC and reference start-up
 
 Two tail devices in the follower bring the shunt-gate time constant to 0.280 us at ss_cold
-(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 1.095 us on the
+(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 1.123 us on the
 extracted follower. The startup bench steps VOUT to 1.20 V and ramps it from zero in 5 us. After
-the step the reference current is within 5% of its final value in 0.714, 0.730 and 0.617 us at tt, ss_cold and
-ff_hot. On the ramp it is within 5% before VOUT reaches 1.20 V, from a VOUT of 0.983, 1.005 and
-0.965 V at tt, ss_cold and ff_hot, inside the 1.10 V by which the design wants it settled (the landed design reached
+the step the reference current is within 5% of its final value in 0.692, 0.688 and 0.616 us at tt, ss_cold and
+ff_hot. On the ramp it is within 5% before VOUT reaches 1.20 V, from a VOUT of 0.987, 1.008 and
+0.972 V at tt, ss_cold and ff_hot, inside the 1.10 V by which the design wants it settled (the landed design reached
 1.150 V at ss_cold). Two changes did it: the reference's start-up paths stop once the core
 conducts (section 3.8), and the mirror's source resistors lie over an n-well on VOUT, so that
 their capacitance moves with VOUT instead of drawing on the branches while VOUT rises. With them
@@ -217,70 +242,68 @@ threshold 1.1900 V, hysteresis 82.1 mV.
 The first reference carried the lvt nfet threshold in VREF, which put the untrimmed threshold at
 1.131 V at sf and 1.262 V at fs (codes 13 and 4) and left no room for mismatch. The wake
 reference is now a sub-bandgap sum of a pnp's VEB and the PTAT current, which cut VREF's corner
-moves from about 37 mV to 12 mV. `make trim-span` (commit f94d924, fresh clone, schematic, 27 C)
-gave the codes below, with 20 mismatch samples at ff_passives_high, the crossing farthest from
+moves from about 37 mV to 12 mV. `make trim-span SPAN_JOBS=4` (commit 8bcfcdd, fresh clone,
+schematic, 27 C) gave the codes below, with 20 mismatch samples at ff_passives_high, the crossing farthest from
 1.20 V.
 
 | Corner | Code | Untrimmed threshold (V) | Trimmed rising threshold (V) | Hysteresis (mV) | Codes to spare at 3 sigma (low, high) |
 |---|---|---|---|---|---|
-| sf               | 9 | 1.1769 | 1.1927 | 61.4 | 5.6, 2.6 |
-| fs               | 6 | 1.2194 | 1.1868 | 58.5 | 2.6, 5.6 |
-| ss_passives_low  | 7 | 1.2155 | 1.1996 | 62.2 | 3.6, 4.6 |
-| ff_passives_high | 9 | 1.1767 | 1.1922 | 58.2 | 5.6, 2.6 |
+| sf               | 9 | 1.1777 | 1.1931 | 61.9 | 5.8, 2.8 |
+| fs               | 6 | 1.2192 | 1.1869 | 58.6 | 2.8, 5.8 |
+| ss_passives_low  | 7 | 1.2159 | 1.1997 | 62.4 | 3.8, 4.8 |
+| ff_passives_high | 9 | 1.1765 | 1.1919 | 58.0 | 5.8, 2.8 |
 
-Over the 20 samples the untrimmed threshold has a mean of 1.1740 V and a sigma of 13.0 mV
-(2.44 codes at 3 sigma), the codes run from 8 to 11, and no search ended with range_error. The
-trimmed rising threshold is 1.179 to 1.207 V at mean +- 3 sigma. Every crossing thus keeps at
-least 2.6 codes to spare at each end. The sigma was 10.2 mV with the comparator's 2 by 2 um load
-(`make trim-span`, commit 5331a8b), which left 3.1 codes to spare; the 1 by 1 um load that WAKE's
-fall needs (section 3.8) costs the difference. Which corners move the pnp's VEB is stated in
+Over the 20 samples the untrimmed threshold has a mean of 1.1753 V and a sigma of 11.9 mV
+(2.23 codes at 3 sigma), the codes run from 8 to 11, and no search ended with range_error. The
+trimmed rising threshold has a sigma of 4.4 mV and lies at 1.179 to 1.205 V at mean +- 3 sigma.
+Every crossing thus keeps at least 2.8 codes to spare at each end. Which corners move the pnp's VEB is stated in
 section 3.7: the passives crossings of this span move it, sf and fs do not.
 
 ### 3.4 CPU time
 
-The CI run of section 3 (commit f94d924, fresh clone, empty HOME, on all eight cores, timed with
-`/usr/bin/time -v`) took 1,208 s of wall time and 8,476 s of user and 83 s of system CPU time,
-142.7 CPU-minutes in all, with signoff running eight runs at once. Every ngspice run keeps one
-thread (`set num_threads=1`, since ngspice's OpenMP took two threads by default) with KLU as its
-solver. The same count on the same circuits has moved a long way with eight runs at once: 98.9
-CPU-minutes in the CI run of commit 5331a8b and 123.8 in that of commit e5f7198, which changed
-only documents. A run on two cores gives the figure that Architecture, section 8 plans for
-(about 130 CPU-minutes, under 120 minutes of wall time). On a fresh clone of commit 7a6e585,
-which changed only documents after f94d924, `.ci/run` held to two cores (`taskset -c 0,1`, empty
-HOME) took 4,079 s of wall time and 7,838 s of user and 54 s of system CPU time, 131.5
-CPU-minutes in all, and ended with the same SIGNOFF lines and open rows.
+The CI run of section 3 (commit 8bcfcdd, fresh clone, empty HOME, on the eight cores of this
+machine, a 2.0 GHz Xeon, timed with `/usr/bin/time -v`) took 3,924 s of wall time and 23,113 s
+of user and 151 s of system CPU time, 387.7 CPU-minutes in all, with signoff running eight runs
+at once. Every ngspice run keeps one thread (`set num_threads=1`, since ngspice's OpenMP took two
+threads by default) with KLU as its solver. Architecture, section 8 plans about 130
+CPU-minutes, under 120 minutes of wall time on two cores. This run is three times that, and on
+two cores of this machine half its CPU time alone is 194 minutes; it was not run on two cores.
+The CI time therefore stands in signoff/pending (section 3.5). Bench by bench, the spans below
+are 2.1 to 2.9 times those of the same benches in the release run of section 3.12, which took
+137.9 CPU-minutes in all on the machine of the earlier runs, where `.ci/run` held to two cores
+(`taskset -c 0,1`, fresh clone of commit 7a6e585) took 4,079 s of wall time and 131.5
+CPU-minutes. The rewake bench, new since then, takes 26.6 minutes here, 7% of the total.
 
 The drawn cells' DRC, LVS, extraction and rows took under 30 s of wall time together (their
 reports). The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526,
 1.426 and 1.412 us with ceilings of 0.1, 0.05 and 0.025 ns (`signoff sim signoff/intwake.toml
 wake --corner tt`, commit e17fb80 with the ceiling changed), so 0.1 ns is 7% off and cannot buy
-the time back. CPU time per run grows when more runs share the machine: at commit d442ed9 a
-fresh-clone CI run with eight runs at once on all eight cores summed about 154 minutes of bench
-time the same way.
+the time back. The rewake bench runs its gap, with the RF off, at a 2 ns ceiling (section 3.1).
 
-The model bench adds 12.7 minutes over its three runs. Bench by bench, the release run of
-section 3.12 took the times below, summed from the first to the last file of each run folder
-(`python3 doc/bench_times.py` on its spec folder). Each ngspice run keeps one thread, so a run's
-span is its CPU time plus what it waited for the machine, and these spans read high, since
-make model-trains shared the machine for the first nine minutes. The faults took 238 s more.
+Bench by bench, the CI run took the times below, summed from the first to the last file of each
+run folder (`python3 doc/bench_times.py` on its spec folder). Each ngspice run keeps one thread,
+so a run's span is its CPU time plus what it waited for the machine. The faults check took
+643 s of wall time more.
 
 | Bench | Runs | Run time (min) |
 |---|---|---|
-| trim | 69 | 52.1 |
-| wake | 3 | 23.3 |
-| bursts | 2 | 15.7 |
-| limstep | 3 | 12.8 |
-| model | 3 | 12.7 |
-| limit | 3 | 12.5 |
-| wakefall | 3 | 9.5 |
-| pce | 1 | 4.3 |
-| sens | 1 | 3.7 |
-| flow | 1 | 1.5 |
-| benefit, iq, limdc, stab, startup, logic | 12 | 1.5 |
-| total | | 149.6 |
+| trim | 69 | 109.3 |
+| wake | 3 | 51.7 |
+| bursts | 2 | 41.6 |
+| limstep | 3 | 34.0 |
+| model | 3 | 33.6 |
+| limit | 3 | 31.9 |
+| rewake | 3 | 26.6 |
+| wakefall | 3 | 23.9 |
+| pce | 1 | 11.5 |
+| sens | 1 | 10.7 |
+| flow | 1 | 4.0 |
+| benefit, iq, limdc, stab, startup, logic | 12 | 2.8 |
+| total | | 381.7 |
 
-`make model-trains` (outside CI) took 1,263 s of wall time and 3,064 s of user CPU time on a
-fresh clone of commit f2a7043 with four runs at once.
+`make model-trains TRAIN_JOBS=4` (outside CI) took 2,684 s of wall time and 6,801 s of user CPU
+time on a fresh clone of commit 8bcfcdd, and `make trim-span SPAN_JOBS=4` 693 s and 2,378 s on
+another, run while make model-trains ran.
 
 ### 3.5 Open items
 
@@ -292,11 +315,11 @@ pump_node_min is recorded as out of reach with three attempt records too: during
 still 0 V, so the stage-1 node clamps near -0.7 V at 0 dBm, and the best attempt, a native-diode
 gate pump from the pump node (-0.343 V at tt on the rectifier's schematic), stopped the rectifier
 at -10 dBm, because a gate bias drawn from the RF grows at every power. Every other row of the
-specification and of the project's own is met: the circuits' rows in the CI run, and
-model_startup and model_fit_residual in the run of section 3.9. Also open, though no row reads
-them: the model's trim ends one code below the transistors' at ff_hot (section 3.11), the core
-cell that places the replica beside the rectifier is not drawn (section 6), and
-vth_trimmed_mismatch keeps only 1.8 mV at its low end.
+specification and of the project's own is met in the CI run. Also open: CI's CPU time, three
+times the plan of Architecture, section 8 on this machine (section 3.4, and a row of
+signoff/pending), and, though no row reads it, the core cell that places the replica beside the
+rectifier is not drawn (section 6). With mismatch at ss_cold some parts wake later than 2 us
+(section 3.1, and a row of signoff/pending).
 
 ### 3.6 Trim shares
 
@@ -306,7 +329,7 @@ gain of 20 and 0.5 V of compliance). The trim bench prints VOUT at the pin avera
 search, vout_trim_v, which was 1.1999 V at every trim in the CI run of section 3, and 1.1999 V at every crossing of
 `make trim-span` (section 3.3). The 1.5 mV that the own current dropped in the 1 kohm therefore
 leaves the error budget (Architecture, section 4.3), and the one-sided quantisation is the code
-step alone: 15.5 to 16.3 mV in the trim span run of section 3.3 (untrimmed less trimmed threshold
+step alone: 15.4 to 16.2 mV in the trim span run of section 3.3 (untrimmed less trimmed threshold
 over the codes moved), within the 17 mV of quantisation share and margin.
 
 ### 3.7 Reference as built
@@ -346,9 +369,13 @@ crossing the trimmed falling threshold (vth_fall_v, from slow ramps) to the WAKE
 
 | Corner | Code | Falling threshold (V) | VOUT when the RF stops (V) | VOUT when WAKE falls (V) | Fall delay (us) | VREF at the fall (V) | TAP at the fall (V) |
 |---|---|---|---|---|---|---|---|
-| tt      | 8 | 1.133 | 1.519 | 1.029 | 0.147 | 0.630 | 0.606 |
-| ss_cold | 8 | 1.117 | 1.639 | 1.020 | 0.176 | 0.608 | 0.588 |
-| ff_hot  | 8 | 1.144 | 1.350 | 1.026 | 0.117 | 0.629 | 0.611 |
+| tt      | 8 | 1.133 | 1.516 | 1.026 | 0.151 | 0.630 | 0.605 |
+| ss_cold | 8 | 1.116 | 1.635 | 1.017 | 0.183 | 0.607 | 0.586 |
+| ff_hot  | 7 | 1.125 | 1.346 | 1.007 | 0.120 | 0.624 | 0.606 |
+
+The nominal ff_hot part trims to code 7 (section 3.11), whose falling threshold lies 19 mV
+below code 8's, so WAKE falls there at 1.007 V; at code 8 it fell at 1.026 V (CI run of commit
+a5f0191, before the trim reset of section 3.11).
 
 The landed design let WAKE fall at 0.818 V at tt and 0.761 V at ff_hot, and at ss_cold not at all
 before VOUT reached 0.70 V (the wakefall bench on the circuits of commit 6def2f0). After the RF
@@ -369,7 +396,7 @@ WAKE has some 0.12 us from the falling threshold to 1.00 V. Five changes bring t
   VOUT of 1.067 V, 58 mV under the falling threshold as VREF sagged, and WAKE fell 115 ns later,
   95 ns of it in PA's slew to the second stage's trip.
 - The hysteresis segment is 4.4% of the string instead of 5.5%, which raises the falling
-  threshold by some 19 mV; the hysteresis is 57.7 mV or more (section 3).
+  threshold by some 19 mV; the hysteresis is 58.1 mV or more (section 3).
 
 Tried on the way and recorded in the design failures list: 20 fF in XCC let WAKE fall at 1.007
 and 1.032 V at tt and ss_cold but left VREF 6.7% low at READY at ff_hot and the limiter's
@@ -383,7 +410,7 @@ ff_hot, and with the shorter segment 1.026 V (wakefall bench on copies of commit
 The reference's two start-up paths stop once the core conducts: the mirror's gate is pulled
 down only until MN1 carries a few percent of its current, and NB is charged from VOUT to a floor
 below its final level, from which the loop settles the rest. VREF's largest excursion from its
-settled value on the RF start-up is at most 5.6%, at ss_cold and 0.5 us before READY (it reached 0.89 V at tt and 0.96 V at ss_cold
+settled value on the RF start-up is at most 5.9%, at ss_cold and 0.6 us before READY (it reached 0.89 V at tt and 0.96 V at ss_cold
 before, design review, finding 19), and its error when READY rises is within 5% at every corner
 (section 3.1). The ready timer's capacitor is mostly a regular nfet's gate, whose capacitance
 follows the threshold, so READY comes earlier at ss_cold and a little later at ff_hot than with
@@ -395,7 +422,7 @@ At ff_hot READY rose inside that time on the bursts bench's two stalls, and WAKE
 40 ns at a VOUT of 1.00 to 1.03 V (CI run of commit 5331a8b). While READY is low the preamp's
 output PA is now tied to its tail node, the "below" state, so the comparator leaves every
 start-up with WAKE low and decides "above" only once READY is up: the bursts bench gives no
-WAKE pulse at ss_cold or ff_hot, and WAKE follows READY by 22 to 59 ns (section 3.1). In the burst
+WAKE pulse at ss_cold or ff_hot, and WAKE follows READY by 23 to 57 ns (section 3.1). In the burst
 train at ff_hot VOUT falls to 0.12 V in the last gap. READY falls to 0.05 V when the ready reset
 empties the timer, but once VOUT is below about 0.3 V its pull-down, whose gate is driven from
 VOUT, is nearly off, and the limiter's release capacitor XCR, still at 0.64 V, drives 20 to 40 nA
@@ -441,17 +468,17 @@ of the noise.
 
 The model bench then runs the Python trim at 27 C against the model (section 3.11), the model's
 start-up at -10 dBm with its own code, and the whole macro's start-up on the extracted core after
-its own transistor trim, and prints startup_err_pct. Its figures from `make model-trains` on a
-fresh clone of commit f2a7043 are listed below.
+its own transistor trim, and prints startup_err_pct. Its figures from the CI run of section 3
+are listed below.
 
 | Corner | t_wake transistors (us) | t_wake model (us) | startup_err_pct | Code transistors / model | Largest fit residual (%) | Noise at VOUT (uV rms) | Ceff (pF) |
 |---|---|---|---|---|---|---|---|
-| tt      | 1.311 | 1.260 | 3.87 | 8 / 8 | 6.74 (VB's lag) | 806 | 5.98 |
-| ss_cold | 1.810 | 1.745 | 3.58 | 8 / 8 | 12.11 (blocks' capacitance) | 829 | 6.71 |
-| ff_hot  | 0.990 | 0.939 | 5.16 | 8 / 7 | 6.34 (VB's lag) | 881 | 5.17 |
+| tt      | 1.316 | 1.264 | 3.96 | 8 / 8 | 6.74 (VB's lag) | 801 | 6.13 |
+| ss_cold | 1.813 | 1.746 | 3.74 | 8 / 8 | 12.43 (blocks' capacitance) | 824 | 6.78 |
+| ff_hot  | 0.994 | 0.944 | 4.99 | 7 / 7 | 6.32 (VB's lag) | 875 | 5.22 |
 
 The residuals are RMS errors of each fit against its own run, in percent of the fitted
-quantity's scale, and the leave-one-out error of the rectifier's tables. The largest, 12.1% at
+quantity's scale, and the leave-one-out error of the rectifier's tables. The largest, 12.4% at
 ss_cold, is the blocks' capacitance: the limiter draws a 2.5 uA pulse for about 0.1 us at a VOUT
 near 0.7 V while its gate drive parks, which no capacitance follows, and which delays VOUT by
 about 20 ns. The model's start-up lies 0.05 to 0.07 us before the transistors' at every corner.
@@ -465,14 +492,14 @@ plotted below.
 
 The planted fault tests/faults/iref_outputs_swapped.patch swaps the reference's ICMP and ILIM
 outputs at the top level, a slip of port order that no block run sees. The ready timer then runs
-on the limiter's smaller current: in the release run of section 3.12 the patched transistors
-woke at 1.722 us at tt against the model's 1.260 us, a startup_err_pct of 26.8, and
-model_startup failed.
+on the limiter's smaller current: in the CI run of section 3 the patched transistors woke at
+1.728 us at tt against the model's 1.264 us, a startup_err_pct of 26.8, and model_startup
+failed.
 
 ### 3.10 Burst trains and wake against power
 
-`make model-trains` replays 40 fixed-seed trains of six bursts through the model at
-each corner (seed 1; on times 0.3 to 6 us, off times 0.5 to 10 us, powers -18 to -10 dBm, the
+`make model-trains` (`TRAIN_JOBS=4`, fresh clone of commit 8bcfcdd) replays 40 fixed-seed trains
+of six bursts through the model at each corner (seed 1; on times 0.3 to 6 us, off times 0.5 to 10 us, powers -18 to -10 dBm, the
 sensitivity edge to the -10 dBm row). A false wake is a WAKE rise below 1.16 V or WAKE high below
 1.00 V, counted once per burst or gap, and a missed wake is a burst of 2 us or longer that passes
 1.24 V and ends with WAKE low (model/rates.py). The detector's noise in these rates is the .noise
@@ -481,29 +508,32 @@ are listed below.
 
 | Corner | Model code | False wakes (bursts and gaps) | Missed wakes (eligible bursts) | Shortest waking burst from zero (us) | after a 3 us burst and a 3 us gap (us) | Noise (uV rms, estimate) |
 |---|---|---|---|---|---|---|
-| tt      | 8 | 0 of 480 | 0 of 60 | 0.93 | 0.91 | 806 |
-| ss_cold | 8 | 1 of 480 | 2 of 60 | 1.09 | 0.92 | 829 |
-| ff_hot  | 7 | 1 of 480 | 0 of 49 | 0.79 | 0.77 | 881 |
+| tt      | 8 | 0 of 480 | 0 of 60 | 0.93 | 0.88 | 801 |
+| ss_cold | 8 | 2 of 480 | 5 of 60 | 1.09 | 0.92 | 824 |
+| ff_hot  | 7 | 1 of 480 | 0 of 49 | 0.80 | 0.77 | 875 |
 
-The two misses at ss_cold are bursts of 2.1 and 2.8 us at -12.5 and -12.9 dBm, which end with
-VOUT at 1.31 and 1.30 V while READY's timer is still running: at ss_cold the model's wake time
-passes 2 us below about -11 dBm, where the specification asks for none. The false wake at ss_cold
-is a WAKE rise at 1.085 V during a -13.7 dBm burst that follows a -11 dBm burst after a 1.8 us
-gap, and the one at ff_hot a rise at 1.124 V at the start of a burst after a 0.9 us gap. In both
-VREF was still low from the gap while READY had not been reset, the case of finding 18. Neither
-was run on the transistors, so they stand as the model's estimate. A burst shorter than the
-ready timer can still wake, since VOUT stays above the threshold after the RF stops while the
-timer runs: 0.79 to 1.09 us of -10 dBm wakes the macro from zero.
+The five misses at ss_cold are bursts of 2.1 to 3.4 us at -12.3 to -13.2 dBm, which end with
+VOUT at 1.29 to 1.45 V while READY's timer is still running: at ss_cold the model's wake time is
+2.00 us at -11 dBm and 2.47 us at -12 dBm, below which the specification asks for none. The two
+false wakes at ss_cold come as READY rises with VREF still 20 to 28% below its settled value,
+which lowers the model's thresholds: after a 1.3 us burst at -11.4 dBm from zero, WAKE rises in
+the gap at a VOUT of 0.94 V, and after a 4.4 us burst at -13.5 dBm it rises 0.07 us before the RF
+stops and stays high while VOUT falls to 0.62 V. The one at ff_hot is a rise at 1.117 V at the
+start of a burst after a 0.9 us gap, with VREF still low from the gap while READY had not been
+reset, the case of finding 18. None was run on the transistors, so they stand as the model's
+estimate. A burst shorter than the ready timer can still wake, since VOUT stays above the
+threshold after the RF stops while the timer runs: 0.80 to 1.09 us of -10 dBm wakes the macro
+from zero.
 
 t_wake against the available power, from the model at each corner and from the wake bench on the
 extracted core at tt at -15, -10 and -5 dBm (same run), is plotted below.
 
 ![t_wake against RF power](doc/model_power.png)
 
-The model's t_wake at -10 dBm is 1.260, 1.745 and 0.939 us at tt, ss_cold and ff_hot, and at
--5 dBm 0.937, 1.324 and 0.734 us. The transistors at tt give 1.311 us at -10 dBm and 1.052 us at
+The model's t_wake at -10 dBm is 1.264, 1.746 and 0.944 us at tt, ss_cold and ff_hot, and at
+-5 dBm 0.942, 1.209 and 0.737 us. The transistors at tt give 1.316 us at -10 dBm and 1.050 us at
 -5 dBm, 4% and 11% later than the model, and at -15 dBm no wake within 8 us (VOUT settles at
-1.148 V), where the model gives none either. Within 6 us the model gives no wake at -14 dBm and
+1.147 V), where the model gives none either. Within 6 us the model gives no wake at -14 dBm and
 below at tt and ss_cold, and at -13 dBm and below at ff_hot.
 
 One transistor burst train at tt (benches/train.py: 2.5 us and 1 us at -10 dBm, then 3 us at
@@ -512,11 +542,11 @@ plotted below.
 
 ![burst train, model against transistors](doc/model_train.png)
 
-WAKE rose at 1.411, 5.473 and 10.599 us on the transistors and at 1.363, 5.648 and 11.183 us in
-the model, and fell at 3.156, 6.119 and 12.104 against 3.083, 6.088 and 11.878 us. Both count no
+WAKE rose at 1.416, 5.474 and 10.313 us on the transistors and at 1.363, 5.633 and 10.873 us in
+the model, and fell at 3.161, 6.123 and 12.111 against 3.098, 6.103 and 11.908 us. Both count no
 false and no missed wake on the train. The 1 us burst after the 2 us gap wakes both, 0.87 us
 after it starts on the transistors. The model charges the third burst, at -13 dBm,
-more slowly than the transistors (1.28 against 1.45 V at its end) and wakes 0.58 us later. Its
+more slowly than the transistors (1.30 against 1.44 V at its end) and wakes 0.56 us later. Its
 rectifier current at -13 dBm is interpolated between the fitted powers of -14 and -12 dBm, and
 the cause of the difference is not traced further, so the model's figures near the sensitivity
 edge are on the slow side.
@@ -531,15 +561,19 @@ the RTL in Icarus with the logic bench's behavioural detector on the same thresh
 in range and beyond both ends, and requires the same code, flag and order of trials. A search
 that ends at code 15 always raises range_error there with a steady detector, since the
 confirming trial repeats a passed trial; only a detector that changes before that trial gives
-code 15 without the flag, and the test holds one such case in both. The model's code against
-the transistor trim's at each corner is in the table of section 3.9.
+code 15 without the flag, and the test holds one such case in both.
+
+While TRST is high the comparator's preamp is held in its "below" state, as it is before READY
+(section 3.8), so each trial decides from below, whatever the trial before it decided. The
+transistor trim and the model's trim give the same code at every corner, 8 at tt and ss_cold
+and 7 at ff_hot (table of section 3.9).
 
 The tester clocks trim_sar at 1 MHz (benches/sar_tester.spice, and the clock period of
 flow/trim_sar.sdc). The detector decides slowly after a code step, so a faster clock can end the
 search at a wrong code.
 
 The rising and falling thresholds of the trim bench over temperature at each corner are plotted
-below (doc/plot_thresholds.py, from the trim bench's runs in the CI run of commit 872f96b).
+below (doc/plot_thresholds.py, from the trim bench's runs in the CI run of section 3).
 
 ![thresholds against temperature](doc/thresholds.png)
 
@@ -552,8 +586,10 @@ its first nine minutes), ended SIGNOFF OPEN: 31 of 33 spec items passed, and the
 are comp_benefit (1.128 at tt) and pump_node_min (-0.709 V at ss_cold), both recorded out of
 reach with three attempts each, which may stand at a release. All three planted faults of the
 configuration were caught (logic_bench, limiter_leak_ff and model_startup). model_startup was
-3.87% at tt and model_fit_residual 12.11% worst, as in section 3.9. The run took 1,497 s of wall
-time and 8,216 s of user and 55 s of system CPU time, 137.9 CPU-minutes.
+3.87% at tt and model_fit_residual 12.11% worst. The run took 1,497 s of wall time and 8,216 s
+of user and 55 s of system CPU time, 137.9 CPU-minutes, on the machine of the earlier runs. It
+has not been run again since the reference's collapse reset and the comparator's hold during
+TRST (commits a5f0191 and 8bcfcdd); the CI run of section 3 holds the same rows and faults.
 
 ### 3.13 Design review
 
@@ -581,11 +617,11 @@ fix and the bench that covers it. Their state is summarised below.
 | 15 | comp_benefit at 1.09 | open: out of reach, three attempts |
 | 16 | stage-1 injection at start-up | fixed in layout: closed rings; no bench can confirm |
 | 17 | bias nodes loaded by 1 Mohm in benches | fixed |
-| 18 | WAKE high far below the window after the RF stops | fixed: wake_fall_vout 1.020 V worst |
-| 19 | VREF overshoot at start-up | fixed: vref_at_ready 3.5% worst |
+| 18 | WAKE high far below the window after the RF stops | fixed: wake_fall_vout 1.007 V worst |
+| 19 | VREF overshoot at start-up | fixed: vref_at_ready 3.7% worst |
 | 20 | rate rules count normal operation | fixed: rules of section 3.10 (model/rates.py) |
-| 21 | thresholds from the start-up ramp | fixed: slow ramps; one code apart at ff_hot (section 3.11) |
-| 22 | READY as one delay, no VREF state | fixed: model_startup 5.2% worst |
+| 21 | thresholds from the start-up ramp | fixed: slow ramps; the same code at every corner (section 3.11) |
+| 22 | READY as one delay, no VREF state | fixed: model_startup 5.0% worst |
 | 23 | trim shares do not close | fixed: force and sense tester (section 3.6) |
 | 24 | reference deviation undeclared | fixed: section 3.7 |
 | 25 | nothing places the replica by the rectifier | open: the core cell is not drawn |
@@ -593,6 +629,7 @@ fix and the bench that covers it. Their state is summarised below.
 | M2 | a 0.1 ns step ceiling costs 7% | kept at 0.05 ns |
 | M3 | reference current 5.9% high on the ss_cold ramp | fixed with 19 |
 | M4 | slow wake after a short burst and a gap | fixed: collapse reset in iref (rewake) |
+| M5 | trim trials started from the last decision | fixed: comparator held "below" during TRST (trim) |
 
 ## 4. Set-up
 

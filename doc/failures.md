@@ -75,7 +75,7 @@ ones say so and stand in signoff/pending too.
 | After a 0.5 us burst at -10 dBm and 5 us with the RF off, WAKE came 2.24 us after the RF returned at ss_cold, against 1.81 us from zero, and 2.23 us after a 2.3 us gap (the rewake bench, `signoff sim signoff/intwake.toml rewake --corner tt,ss_cold,ff_hot` on commit c8cd593 with the bench added, gave 1.18 and 0.86 us at tt and ff_hot). | VOUT fell to near 0 V in the gap, but NB kept 0.29 V, drained only by MN1's subthreshold current, and the fall coupled SX, SY and PG below VSS. On the next rise MDY and MD took NB for a running core and drained SY and SX from the start, so MS did not pull PG down and the core crept up on its own. In a scratch deck of iref alone driven by that run's VOUT, VREF was 0.44 V 1 us after the RF returned, against 0.78 V from zero on the same VOUT. The ready timer waits for VREF, so READY came 0.45 us late. | A collapse reset in iref. NH holds VOUT's peak, an inverter powered from NH raises RZ once VOUT is near VSS, and RZ empties NB and returns SX, SY and PG to VSS until VOUT passes about 0.6 V on the next rise, so the start-up paths act as from zero (datasheet, section 3.1). |
 | An nfet on NB gated by the ready reset's RG (wakecmp) woke at 1.73 us after the 5 us gap at ss_cold, but on the second burst at tt VREF overshot by 15.7% and stood 4.8% high when READY rose (rewake bench at tt and ss_cold on a copy with that device and an RG port). | RG is cleared only as VOUT passes about 0.7 V, so NB was held at VSS while MS held PG low and the mirror ran at its full current, and SX, SY and PG still started below VSS. In scratch copies of that run with behavioural switches released at a VOUT of 0.3 V, a reset of NB alone overshot by 15.6% at tt, and one that also returned SX, SY and PG to VSS overshot by 0.7% and woke at 1.30 us, as from zero. | The reset returns all four nodes and is released by VOUT itself, inside iref (row above). |
 | The first collapse reset inside iref, with XMIP at 0.42 um and XMIN at 1 um (both L 0.5 um), woke at 1.73 us after the 5 us gap at ss_cold but at 2.23 us after a 2.3 us gap (rewake bench with a 2.3 us gap at ss_cold, on a copy with those sizes). | After a 0.85 V peak NH holds only about 0.5 V at ss_cold, so XMIP, with its gate on VOUT, conducted only once VOUT was within a few tens of mV of VSS. The 2.3 us gap reached that level only at its end, and RZ rose too late to empty NB. | XMIP at W 2 um and XMIN at L 2 um. RZ rises with VOUT near 0.15 V and falls only as VOUT passes about 0.6 V on the next rise, so NB is also emptied during the early rise. The wake after the 2.3 us gap came at 1.20, 1.75 and 1.06 us at tt, ss_cold and ff_hot (same bench on a copy with the cell as committed). |
-| With the collapse reset in place, vth_trimmed_mismatch read 1.1564 V at tt and 0 C against 1.16 V (CI run of commit a5f0191), where it had kept 1.8 mV. The 20 samples' trimmed thresholds had a sigma of 10.0 to 11.7 mV, near the untrimmed 13.4 to 15.0 mV, and 17 of them ended at code 8. | Two causes. Any device added to the netlist draws every sample's mismatch anew: with the reset's eight devices moved into a cell placed last, so that the older devices kept most of their draw, the same bench gave 1.1634 V (`signoff sim signoff/intwake.toml trim --corner tt --at temp=0 --samples 20` on a scratch copy; 1.1618 V on commit bca166a). Under it lay a fault of the trim. Each trial started from the previous decision, and after a passed trial the comparator stood "above" and did not flip within the 2 us reset when the next code's threshold lay a few mV above 1.20 V. The hysteresis then held WAKE, and the search kept codes up to 14 mV high: sample 8 at 27 C trimmed to code 8 with a ramp threshold of 1.2127 V, and with VOUT held at 1.208 V at that code WAKE never rose in 33 us. | XMFT holds the preamp in its "below" state while TRST is high, so each trial decides from below. Over the 20 samples the trimmed sigma is 4.6 to 5.0 mV, the codes run from 7 to 10, and vth_trimmed_mismatch is 1.1716 to 1.2070 V; the nominal ff_hot part now trims to code 7 (untrimmed 1.2037 V at 27 C) instead of 8 (`signoff sim signoff/intwake.toml trim` on a copy with XMFT). |
+| With the collapse reset in place, vth_trimmed_mismatch read 1.1564 V at tt and 0 C against 1.16 V (CI run of commit a5f0191), where it had kept 1.8 mV. The 20 samples' trimmed thresholds had a sigma of 10.0 to 11.7 mV, near the untrimmed 13.4 to 15.0 mV, and 17 of them ended at code 8. | Two causes. Any device added to the netlist draws every sample's mismatch anew: with the reset's eight devices moved into a cell placed last, so that the older devices kept most of their draw, the same bench gave 1.1634 V (`signoff sim signoff/intwake.toml trim --corner tt --at temp=0 --samples 20` on a scratch copy; 1.1618 V on commit bca166a). Under it lay a fault of the trim. Each trial started from the previous decision, and after a passed trial the comparator stood "above" and did not flip within the 2 us reset when the next code's threshold lay a few mV above 1.20 V. The hysteresis then held WAKE, and the search kept codes up to 14 mV high: sample 8 at 27 C trimmed to code 8 with a ramp threshold of 1.2127 V, and with VOUT held at 1.208 V at that code WAKE never rose in 33 us. | XMFT holds the preamp in its "below" state while TRST is high, so each trial decides from below. Over the 20 samples the trimmed sigma is 4.6 to 5.0 mV, the codes run from 7 to 10, and vth_trimmed_mismatch is 1.1716 to 1.2070 V; the nominal ff_hot part now trims to code 7 (untrimmed 1.2037 V at 27 C) instead of 8, where wake_fall_vout reads 1.0065 V (CI run of commit 8bcfcdd). |
 
 ## 4. Benches
 
@@ -108,4 +108,4 @@ commit 705da53.
 | READY stayed high with VOUT at 0 V, and WAKE rose at once when the next burst started. | The model's timer node kept its charge, and its READY test had no supply floor. | RD follows VOUT down 30 to 55 mV above it (fitted), and READY needs 0.3 V of supply and 50 mV of margin. |
 | The reset never fired after a long gap, and at ff_hot 220 of 480 bursts and gaps held a false wake. | The held peak had no leak, so a peak from an earlier burst stayed above the reset level when the latch cleared. | The peak bleeds with its fitted time constant, and the reset fires below both the held peak and the level at which RG rises (0.51 to 0.64 V). |
 | At ss_cold 78 of 480 bursts and gaps held a false wake, a WAKE rise near 0.72 V on slow decays. | VREF collapsed below the tap while READY was still high, and the model's comparator decided without the reference current that biases it. | Below the timer's gate level of VREF the comparator holds its last decision. |
-| The model's code at ff_hot is 7 and the transistor trim's is 8. | The ramp threshold at code 8 and 27 C is 1.2034 V at the ff corner, 3.4 mV above the trim level, which the transistor search still passes after its 6 us wait. | Open: the slow ramps at 10 mV/us read the comparator's slow decision near zero overdrive as a few mV of threshold. The code difference is printed at every corner. |
+| The model's code at ff_hot was 7 and the transistor trim's 8 (`make model-trains` on commit f2a7043). | The ramp threshold at code 8 and 27 C is 1.2034 V at the ff corner, 3.4 mV above the trim level, which the transistor search still passed, since each trial started from the previous trial's "above" decision (section 3, the XMFT row). | XMFT holds the comparator "below" during TRST, and the transistor trim gives code 7 at ff_hot as the model does (model bench, CI run of commit 8bcfcdd). The code difference is printed at every corner. |
