@@ -38,9 +38,9 @@ def burst_deck(run, code, dbm, stop, preset):
 # the RF needs would cost as much as the bursts. Each piece starts from the node
 # voltages that ngspice wrote at the end of the one before (wrnodev). The first
 # piece ends RINGDOWN after the envelope falls, when the match has rung out, and
-# the last one starts LEAD before the second burst.
+# the last one starts QUIET before the second burst's envelope rises.
 RINGDOWN = 0.2e-6
-LEAD = 50e-9
+QUIET = 50e-9
 GAP_STEP = 2e-9
 
 # Nodes of the RF generator that its ideal sources drive. KLU refuses an initial
@@ -79,22 +79,23 @@ def carried_state(path):
 def after_gap(run, code, dbm, first, gap, after):
     """The joined record of a first burst, a gap with the RF off and a second burst, and the second burst's start."""
     t_first = TON + first + RINGDOWN
-    t_gap = gap - RINGDOWN - LEAD
+    t_gap = gap - RINGDOWN - QUIET
     if t_gap <= 0:
-        raise macro.BenchError(f"a gap of {gap:g} s leaves no room for the ring-down and the lead")
+        raise macro.BenchError(f"a gap of {gap:g} s leaves no room for the ring-down and the quiet time"
+                               " before the burst")
     pieces = [
         ("first", f"first burst of {first:g} s at {dbm} dBm", f"rfsource dbm={dbm} ton={TON:g} toff={TON + first:g}",
          None, f"tran 0.1n {t_first + 20e-9:g} 0 0.05n uic", t_first),
         ("gap", "RF off", f"rfsource dbm={dbm} ton=1 toff=2", "first.ic",
          f"tran {GAP_STEP:g} {t_gap + 10 * GAP_STEP:g} 0 {GAP_STEP:g} uic", t_gap),
-        ("burst", f"RF back at {dbm} dBm", f"rfsource dbm={dbm} ton={LEAD:g} toff=1", "gap.ic",
-         f"tran 0.1n {LEAD + after:g} 0 0.05n uic", None),
+        ("burst", f"RF back at {dbm} dBm", f"rfsource dbm={dbm} ton={QUIET:g} toff=1", "gap.ic",
+         f"tran 0.1n {QUIET + after:g} 0 0.05n uic", None),
     ]
     records = []
     for record, title, source, start, analysis, stop in pieces:
         run.simulate(record, piece_deck(run, code, title, source, start, analysis, stop, record), minutes=15)
         records.append(measure.read_wrdata(run.folder / f"{record}.txt", NAMES))
-    return join(records), records[0]["time"][-1] + records[1]["time"][-1] + LEAD
+    return join(records), records[0]["time"][-1] + records[1]["time"][-1] + QUIET
 
 
 def join(records):

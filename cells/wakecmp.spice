@@ -94,6 +94,7 @@ XMG  RG   VOUT VSS VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=8    ad=0.12 as=0.1
 * XMFT does the same while TRST is high, so each trim trial decides from "below":
 * from "above", a threshold a few mV over the forced 1.20 V is too small an
 * overdrive to flip the preamp within the reset, and the hysteresis holds WAKE.
+* XMFT has XMF's size, since it holds the same node against the same load current.
 XMF  PA   RB   TL  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMFT PA   TRST TL  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 

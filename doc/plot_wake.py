@@ -20,12 +20,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 import wake  # noqa: E402
 
-NAMES = ["vout", "wake", "ready", "vref", "vb"]
-
 
 def record(paths):
     """One record from a file, or from pieces named one after another."""
-    return wake.join([measure.read_wrdata(path, NAMES) for path in paths.split(",")])
+    return wake.join([measure.read_wrdata(path, wake.NAMES) for path in paths.split(",")])
 
 
 def main():

@@ -88,11 +88,11 @@ def wakes(params, code, bursts, stop):
 
 def shortest(params, code, dbm, after_gap):
     """Shortest burst at dbm (s) that raises WAKE, from zero state or after a waking burst and a gap."""
-    lead = [(0.0, PRIME, dbm)] if after_gap else []
+    priming = [(0.0, PRIME, dbm)] if after_gap else []
     start = PRIME + GAP if after_gap else 0.0
 
     def trial(length):
-        return wakes(params, code, lead + [(start, start + length, dbm)], start + length + TAIL)
+        return wakes(params, code, priming + [(start, start + length, dbm)], start + length + TAIL)
 
     low, high = 0.0, 4e-6
     if not trial(high):
