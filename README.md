@@ -319,7 +319,11 @@ specification and of the project's own is met in the CI run. Also open: CI's CPU
 times the plan of Architecture, section 8 on this machine (section 3.4, and a row of
 signoff/pending), and, though no row reads it, the core cell that places the replica beside the
 rectifier is not drawn (section 6). With mismatch at ss_cold some parts wake later than 2 us
-(section 3.1, and a row of signoff/pending).
+(section 3.1, and a row of signoff/pending). The bursts bench's three-burst deck runs close to its
+25-minute limit with eight runs at once on this machine: in the CI run of commit 7709956, whose
+circuits and benches act as those of the CI run of section 3, it ran past the limit at ss_cold and
+false_wake_bursts had no value there (design failures list, section 4, and a row of
+signoff/pending).
 
 ### 3.6 Trim shares
 
