@@ -6,6 +6,7 @@ import sys
 
 import macro
 import measure
+import wake
 
 # WAKE may rise only once VOUT is inside the trimmed threshold window.
 WINDOW_FLOOR = 1.16
@@ -21,8 +22,10 @@ START_STALL = [(0, 0), (2.0e-6, 1.0), (5.0e-6, 1.0)]
 # VREF's settled level is read over the end of the third burst
 SETTLED_WINDOW = 0.3e-6
 
-# three -10 dBm bursts, the gaps leaving VOUT near 0.9 V and then near 0.3 V
-BURSTS = {"ton": 0.1e-6, "toff": 2.6e-6, "ton2": 3.2e-6, "toff2": 5.0e-6, "ton3": 7.0e-6, "toff3": 8.8e-6}
+# three -10 dBm bursts (envelope rise, fall), the gaps leaving VOUT near 0.9 V
+# and then near 0.3 V; the third holds to the end of the record
+BURSTS = [(0.1e-6, 2.6e-6), (3.2e-6, 5.0e-6), (7.0e-6, None)]
+BURSTS_END = 8.8e-6
 
 
 def forced_deck(run, code, ramp, name):
@@ -32,18 +35,13 @@ def forced_deck(run, code, ramp, name):
 {macro.recorded(f"tran 10n {stop:g} uic", ["VOUT", "WAKE"], name, temp=run.temp)}"""
 
 
-def bursts_deck(run, code):
-    timing = " ".join(f"{name}={time:g}" for name, time in BURSTS.items())
-    return f"""* three -10 dBm bursts on the macro at trim code {code}
-{run.includes(macro.ROOT / "benches/rfsource.spice", run.kit_inverter())}
-{macro.macro_environment(source=f"rfsource dbm=-10 {timing}")}
-{macro.straps(code)}
-{macro.recorded(f"tran 0.1n {BURSTS['toff3']:g} 0 0.05n uic", ["VOUT", "WAKE", "xdut.ready", "xdut.vref"], "bursts")}"""
+def false_wakes(path):
+    """Rising WAKE edges at a VOUT below the trimmed window in a record of VOUT and WAKE, and VOUT's peak."""
+    return false_wakes_in(measure.read_wrdata(path, ["vout", "wake"]))
 
 
-def false_wakes(path, names=("vout", "wake")):
-    """Rising WAKE edges at a VOUT below the trimmed window."""
-    waves = measure.read_wrdata(path, list(names))
+def false_wakes_in(waves):
+    """Rising WAKE edges at a VOUT below the trimmed window, and VOUT's peak."""
     rises, _ = measure.logic_edges(waves["time"], waves["wake"], waves["vout"])
     levels = [float(measure.np.interp(time, waves["time"], waves["vout"])) for time in rises]
     early = int(measure.logic_high(waves["wake"][:1], waves["vout"][:1])[0])
@@ -72,12 +70,10 @@ def main():
         print(f"{name}_false_wakes = {count}")
         print(f"false_wakes = {count}")
 
-    run.simulate("bursts", bursts_deck(run, code), minutes=25)
-    columns = ("vout", "wake", "ready", "vref")
-    count, _ = false_wakes(run.folder / "bursts.txt", columns)
-    waves = measure.read_wrdata(run.folder / "bursts.txt", list(columns))
-    for name in ("ton2", "ton3"):
-        print(f"vout_at_{name}_v = {measure.np.interp(BURSTS[name], waves['time'], waves['vout']):.4f}")
+    waves, rises = wake.train(run, code, -10, BURSTS, BURSTS_END, "bursts")
+    count, _ = false_wakes_in(waves)
+    for name, rise in zip(("ton2", "ton3"), rises[1:]):
+        print(f"vout_at_{name}_v = {measure.np.interp(rise, waves['time'], waves['vout']):.4f}")
     for name, value in vref_figures(waves).items():
         print(f"{name} = {value:.3f}")
     print(f"false_wakes = {count}")

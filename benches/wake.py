@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 import argparse
 import sys
+from collections import namedtuple
 
 import macro
 import measure
@@ -32,16 +33,18 @@ def burst_deck(run, code, dbm, stop, preset):
 {macro.recorded(f"tran 0.1n {stop} 0 0.05n uic", SIGNALS, "burst")}"""
 
 
-# ---- burst after a gap -----------------------------------------------------------
+# ---- bursts with gaps -------------------------------------------------------------
 
-# The gap runs as a deck of its own with a 2 ns step ceiling, since the 0.05 ns that
+# Each gap runs as a deck of its own with a 2 ns step ceiling, since the 0.05 ns that
 # the RF needs would cost as much as the bursts. Each piece starts from the node
-# voltages that ngspice wrote at the end of the one before (wrnodev). The first
-# piece ends RINGDOWN after the envelope falls, when the match has rung out, and
-# the last one starts QUIET before the second burst's envelope rises.
+# voltages that ngspice wrote at the end of the one before (wrnodev). A burst's
+# piece ends RINGDOWN after its envelope falls, when the match has rung out, and
+# the next burst's piece starts QUIET before its envelope rises.
 RINGDOWN = 0.2e-6
 QUIET = 50e-9
 GAP_STEP = 2e-9
+RF_STEP = 0.05e-9
+PRINT_STEP = 0.1e-9
 
 # Nodes of the RF generator that its ideal sources drive. KLU refuses an initial
 # condition on a node with no conductance of its own, so these are left out.
@@ -76,26 +79,63 @@ def carried_state(path):
     return "\n".join(kept)
 
 
+Piece = namedtuple("Piece", "title source step length rise")
+
+
+def train_pieces(dbm, bursts, stop):
+    """The pieces of a burst train, each with its RF source, step ceiling, length
+    and envelope rise (None in a gap), in order.
+
+    BURSTS holds each burst's envelope rise and fall from zero state; the last
+    burst's fall is None and its RF stays on to STOP. A burst that falls before
+    it rises, a fall where there must or must not be one, and a gap too short
+    for the ring-down and the quiet time fail."""
+    pieces, begin = [], 0.0
+    for number, (on, off) in enumerate(bursts, 1):
+        last = number == len(bursts)
+        if (off is None) != last or off is not None and off <= on:
+            raise macro.BenchError(f"burst {number} of {len(bursts)} has {'no ' if off is None else ''}fall"
+                                   f" at {off}")
+        if number > 1:
+            if on - QUIET <= begin:
+                raise macro.BenchError(f"the gap before burst {number} leaves no room for the ring-down"
+                                       " and the quiet time")
+            pieces.append(Piece(f"RF off before burst {number}", f"rfsource dbm={dbm} ton=1 toff=2",
+                                GAP_STEP, on - QUIET - begin, None))
+            begin = on - QUIET
+        end = stop if last else off + RINGDOWN
+        fall = 1 if last else off - begin
+        pieces.append(Piece(f"burst {number} at {dbm} dBm", f"rfsource dbm={dbm} ton={on - begin:g} toff={fall:g}",
+                            RF_STEP, end - begin, on - begin))
+        begin = end
+    return pieces
+
+
+def train(run, code, dbm, bursts, stop, name):
+    """The joined record of a burst train run as pieces NAME_1, NAME_2 and so
+    on, and each burst's envelope rise in it (see train_pieces)."""
+    pieces = train_pieces(dbm, bursts, stop)
+    records, rises, offset = [], [], 0.0
+    for number, piece in enumerate(pieces, 1):
+        record = f"{name}_{number}"
+        start = f"{name}_{number - 1}.ic" if number > 1 else None
+        last = number == len(pieces)
+        analysis = (f"tran {max(piece.step, PRINT_STEP):g} {piece.length + (0 if last else 20e-9):g} 0"
+                    f" {piece.step:g} uic")
+        deck = piece_deck(run, code, piece.title, piece.source, start, analysis, None if last else piece.length, record)
+        run.simulate(record, deck, minutes=15)
+        records.append(measure.read_wrdata(run.folder / f"{record}.txt", NAMES))
+        if piece.rise is not None:
+            rises.append(offset + piece.rise)
+        offset += records[-1]["time"][-1]
+    return join(records), rises
+
+
 def after_gap(run, code, dbm, first, gap, after):
     """The joined record of a first burst, a gap with the RF off and a second burst, and the second burst's start."""
-    t_first = TON + first + RINGDOWN
-    t_gap = gap - RINGDOWN - QUIET
-    if t_gap <= 0:
-        raise macro.BenchError(f"a gap of {gap:g} s leaves no room for the ring-down and the quiet time"
-                               " before the burst")
-    pieces = [
-        ("first", f"first burst of {first:g} s at {dbm} dBm", f"rfsource dbm={dbm} ton={TON:g} toff={TON + first:g}",
-         None, f"tran 0.1n {t_first + 20e-9:g} 0 0.05n uic", t_first),
-        ("gap", "RF off", f"rfsource dbm={dbm} ton=1 toff=2", "first.ic",
-         f"tran {GAP_STEP:g} {t_gap + 10 * GAP_STEP:g} 0 {GAP_STEP:g} uic", t_gap),
-        ("burst", f"RF back at {dbm} dBm", f"rfsource dbm={dbm} ton={QUIET:g} toff=1", "gap.ic",
-         f"tran 0.1n {QUIET + after:g} 0 0.05n uic", None),
-    ]
-    records = []
-    for record, title, source, start, analysis, stop in pieces:
-        run.simulate(record, piece_deck(run, code, title, source, start, analysis, stop, record), minutes=15)
-        records.append(measure.read_wrdata(run.folder / f"{record}.txt", NAMES))
-    return join(records), records[0]["time"][-1] + records[1]["time"][-1] + QUIET
+    waves, rises = train(run, code, dbm, [(TON, TON + first), (TON + first + gap, None)],
+                         TON + first + gap + after, "rewake")
+    return waves, rises[-1]
 
 
 def join(records):

@@ -5,7 +5,7 @@
 """Draws VOUT, WAKE and VREF of wake-bench runs (their burst.txt) into a small PNG.
 
 A record given as several files separated by commas (the rewake bench's
-first.txt, gap.txt and burst.txt) is joined into one, as the bench joins it."""
+rewake_1.txt, rewake_2.txt and rewake_3.txt) is joined into one, as the bench joins it."""
 
 import argparse
 import sys

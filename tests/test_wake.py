@@ -120,3 +120,34 @@ def test_missing_or_empty_state_fails(tmp_path):
     path.write_text("* Intermediate Transient Solution\n.ic v(rf) = 0\n")
     with pytest.raises(macro.BenchError, match="VOUT"):
         wake.carried_state(path)
+
+
+# ---- pieces of a burst train ---------------------------------------------------
+
+def test_three_bursts_cut_into_bursts_and_gaps():
+    pieces = wake.train_pieces(-10, [(0.1e-6, 2.6e-6), (3.2e-6, 5.0e-6), (7.0e-6, None)], 8.8e-6)
+    assert [piece.step for piece in pieces] == [wake.RF_STEP, wake.GAP_STEP] * 2 + [wake.RF_STEP]
+    lengths = [piece.length for piece in pieces]
+    assert lengths == pytest.approx([2.8e-6, 0.35e-6, 2.05e-6, 1.75e-6, 1.85e-6])
+    assert sum(lengths) == pytest.approx(8.8e-6)
+    assert [piece.rise for piece in pieces] == pytest.approx([0.1e-6, None, 50e-9, None, 50e-9])
+    assert pieces[2].source == "rfsource dbm=-10 ton=5e-08 toff=1.85e-06"
+    assert pieces[4].source.endswith("toff=1")
+    assert "ton=1 toff=2" in pieces[1].source
+
+
+def test_burst_gap_burst_as_the_rewake_case():
+    pieces = wake.train_pieces(-10, [(0.1e-6, 0.6e-6), (5.6e-6, None)], 11.6e-6)
+    assert [piece.length for piece in pieces] == pytest.approx([0.8e-6, 4.75e-6, 6.05e-6])
+    assert pieces[0].source == "rfsource dbm=-10 ton=1e-07 toff=6e-07"
+
+
+@pytest.mark.parametrize("bursts", [
+    [(0.1e-6, 0.6e-6), (0.8e-6, None)],          # gap shorter than ring-down and quiet time
+    [(0.1e-6, 0.05e-6), (5e-6, None)],           # falls before it rises
+    [(0.1e-6, None), (5e-6, None)],              # a burst with no fall before another
+    [(0.1e-6, 0.6e-6), (5e-6, 6e-6)],            # the last burst with a fall
+])
+def test_impossible_train_fails(bursts):
+    with pytest.raises(macro.BenchError):
+        wake.train_pieces(-10, bursts, 8e-6)
