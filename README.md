@@ -278,7 +278,8 @@ The drawn cells' DRC, LVS, extraction and rows took under 30 s of wall time toge
 reports). The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526,
 1.426 and 1.412 us with ceilings of 0.1, 0.05 and 0.025 ns (`signoff sim signoff/intwake.toml
 wake --corner tt`, commit e17fb80 with the ceiling changed), so 0.1 ns is 7% off and cannot buy
-the time back. The rewake bench runs its gap, with the RF off, at a 2 ns ceiling (section 3.1).
+the time back. The rewake and bursts benches run their gaps, with the RF off, at a 2 ns ceiling
+(section 3.1).
 
 Bench by bench, the CI run took the times below, summed from the first to the last file of each
 run folder (`python3 doc/bench_times.py` on its spec folder). Each ngspice run keeps one thread,
@@ -319,11 +320,7 @@ specification and of the project's own is met in the CI run. Also open: CI's CPU
 times the plan of Architecture, section 8 on this machine (section 3.4, and a row of
 signoff/pending), and, though no row reads it, the core cell that places the replica beside the
 rectifier is not drawn (section 6). With mismatch at ss_cold some parts wake later than 2 us
-(section 3.1, and a row of signoff/pending). The bursts bench's three-burst deck runs close to its
-25-minute limit with eight runs at once on this machine: in the CI run of commit 7709956, whose
-circuits and benches act as those of the CI run of section 3, it ran past the limit at ss_cold and
-false_wake_bursts had no value there (design failures list, section 4, and a row of
-signoff/pending).
+(section 3.1, and a row of signoff/pending).
 
 ### 3.6 Trim shares
 

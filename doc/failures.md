@@ -90,7 +90,7 @@ ones say so and stand in signoff/pending too.
 | Each ngspice run of most benches ran on two threads. | ngspice here is built with OpenMP, whose default is two threads a run, and the decks of the command benches (trim, wake, sens, bursts) and of limit, iq and pce did not set num_threads. A scratch stall deck took 7.29 s of CPU on two threads and 4.06 s on one, in the same 4.2 s. | Every deck sets num_threads=1. |
 | The rewake bench as one transient of 8.6 us ran past its 15-minute limit at every corner with eight runs at once (`signoff sim signoff/intwake.toml rewake wake --corner tt,ss_cold,ff_hot` with other benches, on a copy with the collapse reset). | The 0.05 ns step ceiling that the RF needs held through the 5 us gap with the RF off, which then cost about as much per microsecond as a burst. | The gap runs as a deck of its own at a 2 ns ceiling, and each piece starts from the node voltages that the piece before wrote with wrnodev. KLU refuses an initial condition on a node with no conductance of its own, so the RF generator's source-driven nodes are left out. After a 2.3 us gap the pieces woke at 1.2036 and 1.7523 us at tt and ss_cold, against 1.2036 and 1.7527 us in one transient. |
 | The bursts bench's three-burst deck ran past its 15-minute limit at ff_hot with five runs at once, and took 12.8 minutes at ss_cold (`signoff sim signoff/intwake.toml bursts --corner ss_cold,ff_hot`, on a copy with the collapse reset). | The deck needs 0.05 ns steps over 8.8 us, about 176,000 time points, and this machine ran about 83 s per microsecond. The first 3 us of the ss_cold deck took 249 s with the collapse reset and 260 s without it, 60,023 time points each, so the circuit change does not set the time. | The whole-macro decks of the wake, wakefall and bursts benches may run 25 minutes, inside the 30 minutes that signoff gives a run, so that only a hung run trips the limit. |
-| Open: the same deck ran past its 25 minutes at ss_cold in the CI run of commit 7709956, with eight runs at once, and the run of false_wake_bursts there failed with no value; the circuits and the bench were those of commit c8505ec, whose CI run passed. | With eight runs at once on this machine the deck takes close to 25 minutes, so the limit trips on a slow run and not only on a hung one. | Not made yet: the gaps of the deck, with the RF off, are to run as pieces of their own at a 2 ns step ceiling, as in the rewake bench, which cuts the 0.05 ns stretch to the bursts themselves. Listed in signoff/pending. |
+| The same deck ran past its 25 minutes at ss_cold in the CI run of commit 7709956, with eight runs at once, and the run of false_wake_bursts there failed with no value; the circuits and the bench were those of commit c8505ec, whose CI run passed. | With eight runs at once on this machine the deck took close to 25 minutes, so the limit tripped on a slow run and not only on a hung one. | The gaps, with the RF off, run as pieces of their own at a 2 ns step ceiling, as in the rewake bench, so the 0.05 ns ceiling holds over 6.7 us of the 8.8 us, and each piece has a 15-minute limit of its own. With two runs at once the bench took 7.2 and 7.3 minutes at ss_cold and ff_hot, its longest piece (the first burst, 2.8 us) 2.9 minutes, with no false wake, and VOUT at the second and third bursts' rise came within 4 mV of the single deck's (`signoff sim signoff/intwake.toml bursts --corner ss_cold,ff_hot -j 2`, commit a9bb3b5). |
 
 ## 5. Model
 
