@@ -56,12 +56,14 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 ## 3. Results
 
 Every figure of a circuit below comes from one run of `.ci/run` (which calls `signoff run` on
-each configuration in signoff/) on a fresh clone of commit 8bcfcdd with an empty HOME, on the
+each configuration in signoff/) on a fresh clone of commit f0a97ba with an empty HOME, on the
 machine's eight cores, with the three corners tt, ss_cold and ff_hot, unless it names another
-run. The circuits have not changed since that commit. The model's figures come from the model
-bench of the same run (section 3.9), and its burst trains from `make model-trains` on a fresh
-clone of commit 8bcfcdd (section 3.10). The core (rectifier, replica and follower) is drawn, and every bench that holds
-one of its cells runs the extracted netlist with capacitance (section 6). The reference,
+run. The circuits are those of commit 8bcfcdd, whose CI run on another machine gave the same
+figures, except the bursts bench's, whose gaps now run as pieces (section 3.4). The model's
+figures come from the model bench of the same run (section 3.9), and its burst trains from
+`make model-trains` on a fresh clone of commit 8bcfcdd (section 3.10). The core (rectifier,
+replica and follower) is drawn, and every bench that holds one of its cells runs the extracted
+netlist with capacitance (section 6). The reference,
 limiter, divider, comparator and storage capacitor are schematics with junction areas and
 estimated wire loads. "Extracted core" in the table means that mix, and "schematic" a bench of
 schematics alone. The table lists the worst value over the corners and the corner where it
@@ -116,8 +118,8 @@ The project's own rows, from the design review, are listed next.
 The planted faults (the limiter sense-divider swap, the logic range-flag slip, the reference's
 ICMP and ILIM outputs swapped at the top level, and the replica drawn at L 0.18 um) were all
 caught; the swapped outputs failed model_startup with 26.8% at tt (section 3.9). The run ended
-SIGNOFF PASS for rect, replica and follower and SIGNOFF OPEN for intwake, with 201 tests
-passed, and its wall time was 3,924 s.
+SIGNOFF PASS for rect, replica and follower and SIGNOFF OPEN for intwake, with 207 tests
+passed, and its wall time was 1,671 s.
 
 vth_trimmed_mismatch keeps 11.6 mV at its low end (tt, 0 C, mean less 3 sigma of 20 samples).
 The comparator's preamp is held in its "below" state while TRST is high, so each trial of the
@@ -261,18 +263,18 @@ section 3.7: the passives crossings of this span move it, sf and fs do not.
 
 ### 3.4 CPU time
 
-The CI run of section 3 (commit 8bcfcdd, fresh clone, empty HOME, on the eight cores of this
-machine, a 2.0 GHz Xeon, timed with `/usr/bin/time -v`) took 3,924 s of wall time and 23,113 s
-of user and 151 s of system CPU time, 387.7 CPU-minutes in all, with signoff running eight runs
-at once. Every ngspice run keeps one thread (`set num_threads=1`, since ngspice's OpenMP took two
+The CI run of section 3 (commit f0a97ba, fresh clone, empty HOME, on the eight cores of this
+machine, an AMD EPYC, timed with `/usr/bin/time -v`) took 1,671 s of wall time and 9,759 s of
+user and 96 s of system CPU time, 164.3 CPU-minutes in all, with signoff running eight runs at
+once. Every ngspice run keeps one thread (`set num_threads=1`, since ngspice's OpenMP took two
 threads by default) with KLU as its solver. Architecture, section 8 plans about 130
-CPU-minutes, under 120 minutes of wall time on two cores. This run is three times that, and on
-two cores of this machine half its CPU time alone is 194 minutes; it was not run on two cores.
-The CI time therefore stands in signoff/pending (section 3.5). Bench by bench, the spans below
-are 2.1 to 2.9 times those of the same benches in the release run of section 3.12, which took
-137.9 CPU-minutes in all on the machine of the earlier runs, where `.ci/run` held to two cores
-(`taskset -c 0,1`, fresh clone of commit 7a6e585) took 4,079 s of wall time and 131.5
-CPU-minutes. The rewake bench, new since then, takes 26.6 minutes here, 7% of the total.
+CPU-minutes, under 120 minutes of wall time on two cores. Held to two cores of this machine
+(`taskset -c 0,1` on `.ci/run`, another fresh clone of commit f0a97ba), CI took 5,061 s of wall
+time, 84 minutes, and 159.5 CPU-minutes, with every figure the same as on eight cores. The
+wall time is inside the plan, and the CPU time is 23 to 26% over it, so it stands in
+signoff/pending (section 3.5). The same CI on the 2.0 GHz Xeon of the
+earlier runs (commit 8bcfcdd) took 3,924 s and 387.7 CPU-minutes, with the bursts deck as one
+transient.
 
 The drawn cells' DRC, LVS, extraction and rows took under 30 s of wall time together (their
 reports). The whole-macro RF benches keep a 0.05 ns step ceiling. At tt the wake time was 1.526,
@@ -284,27 +286,27 @@ the time back. The rewake and bursts benches run their gaps, with the RF off, at
 Bench by bench, the CI run took the times below, summed from the first to the last file of each
 run folder (`python3 doc/bench_times.py` on its spec folder). Each ngspice run keeps one thread,
 so a run's span is its CPU time plus what it waited for the machine. The faults check took
-643 s of wall time more.
+273 s of wall time more.
 
 | Bench | Runs | Run time (min) |
 |---|---|---|
-| trim | 69 | 109.3 |
-| wake | 3 | 51.7 |
-| bursts | 2 | 41.6 |
-| limstep | 3 | 34.0 |
-| model | 3 | 33.6 |
-| limit | 3 | 31.9 |
-| rewake | 3 | 26.6 |
-| wakefall | 3 | 23.9 |
-| pce | 1 | 11.5 |
-| sens | 1 | 10.7 |
-| flow | 1 | 4.0 |
-| benefit, iq, limdc, stab, startup, logic | 12 | 2.8 |
-| total | | 381.7 |
+| trim | 69 | 45.0 |
+| wake | 3 | 20.4 |
+| bursts | 2 | 15.1 |
+| limit | 3 | 15.0 |
+| model | 3 | 14.4 |
+| rewake | 3 | 12.8 |
+| limstep | 3 | 12.2 |
+| wakefall | 3 | 10.7 |
+| pce | 1 | 5.3 |
+| sens | 1 | 4.2 |
+| flow | 1 | 1.7 |
+| benefit, iq, limdc, stab, startup, logic | 12 | 1.5 |
+| total | | 158.4 |
 
 `make model-trains TRAIN_JOBS=4` (outside CI) took 2,684 s of wall time and 6,801 s of user CPU
 time on a fresh clone of commit 8bcfcdd, and `make trim-span SPAN_JOBS=4` 693 s and 2,378 s on
-another, run while make model-trains ran.
+another, run while make model-trains ran, both on the 2.0 GHz Xeon.
 
 ### 3.5 Open items
 
@@ -316,9 +318,8 @@ pump_node_min is recorded as out of reach with three attempt records too: during
 still 0 V, so the stage-1 node clamps near -0.7 V at 0 dBm, and the best attempt, a native-diode
 gate pump from the pump node (-0.343 V at tt on the rectifier's schematic), stopped the rectifier
 at -10 dBm, because a gate bias drawn from the RF grows at every power. Every other row of the
-specification and of the project's own is met in the CI run. Also open: CI's CPU time, three
-times the plan of Architecture, section 8 on this machine (section 3.4, and a row of
-signoff/pending), and, though no row reads it, the core cell that places the replica beside the
+specification and of the project's own is met in the CI run. Also open: CI's CPU time, 23 to
+26% over the plan of Architecture, section 8 (section 3.4, and a row of signoff/pending), and, though no row reads it, the core cell that places the replica beside the
 rectifier is not drawn (section 6). With mismatch at ss_cold some parts wake later than 2 us
 (section 3.1, and a row of signoff/pending).
 
