@@ -45,6 +45,8 @@ QUIET = 50e-9
 GAP_STEP = 2e-9
 RF_STEP = 0.05e-9
 PRINT_STEP = 0.1e-9
+# A piece's transient runs this far past its length, so that `stop when` ends it.
+STOP_MARGIN = 20e-9
 
 # Nodes of the RF generator that its ideal sources drive. KLU refuses an initial
 # condition on a node with no conductance of its own, so these are left out.
@@ -120,7 +122,7 @@ def train(run, code, dbm, bursts, stop, name):
         record = f"{name}_{number}"
         start = f"{name}_{number - 1}.ic" if number > 1 else None
         last = number == len(pieces)
-        analysis = (f"tran {max(piece.step, PRINT_STEP):g} {piece.length + (0 if last else 20e-9):g} 0"
+        analysis = (f"tran {max(piece.step, PRINT_STEP):g} {piece.length + (0 if last else STOP_MARGIN):g} 0"
                     f" {piece.step:g} uic")
         deck = piece_deck(run, code, piece.title, piece.source, start, analysis, None if last else piece.length, record)
         run.simulate(record, deck, minutes=15)

@@ -151,3 +151,59 @@ def test_burst_gap_burst_as_the_rewake_case():
 def test_impossible_train_fails(bursts):
     with pytest.raises(macro.BenchError):
         wake.train_pieces(-10, bursts, 8e-6)
+
+
+class PieceRun:
+    """Stands in for a corner's run: each deck 'simulates' VOUT = 1 V/us from the
+    piece's start and ends one 1 ns point past its stop time, as `stop when` does."""
+
+    def __init__(self, folder):
+        self.folder = folder
+        self.decks = []
+
+    def includes(self, *extra):
+        return ""
+
+    def kit_inverter(self):
+        return "inv_1.spice"
+
+    def simulate(self, name, deck, minutes=12):
+        self.decks.append(deck)
+        start = 0.0
+        for line in deck.splitlines():
+            if line.startswith(".ic v(vout) = "):
+                start = float(line.split("= ")[1]) * 1e-6
+        stops = [float(line.split("> ")[1]) for line in deck.splitlines() if line.startswith("stop when time > ")]
+        length = float(next(line for line in deck.splitlines() if line.startswith("tran ")).split()[2])
+        end = stops[0] + 1e-9 if stops else length
+        time = np.linspace(0, end, 101)
+        vout = (start + time) * 1e6
+        columns = [np.column_stack([time, vout if n == 0 else np.zeros_like(time)]) for n in range(len(wake.NAMES))]
+        np.savetxt(self.folder / f"{name}.txt", np.hstack(columns))
+        if stops:
+            (self.folder / f"{name}.ic").write_text(f".ic v(vout) = {vout[-1]:.9g}\n.ic v(xsrc.env) = 0\n")
+
+
+def test_train_places_each_rise_in_the_joined_record(tmp_path):
+    run = PieceRun(tmp_path)
+    waves, rises = wake.train(run, 8, -10, [(0.1e-6, 2.6e-6), (3.2e-6, 5.0e-6), (7.0e-6, None)], 8.8e-6, "b")
+    assert len(run.decks) == 5
+    # each stopped piece overshoots by 1 ns, so the second rise lands 2 ns late (first burst and
+    # gap) and the third 4 ns
+    assert rises == pytest.approx([0.1e-6, 3.202e-6, 7.004e-6], abs=1e-12)
+    assert waves["time"][-1] == pytest.approx(8.804e-6, abs=1e-12)
+    # VOUT, one volt per microsecond of the whole train, runs on across every join
+    assert np.interp(rises[2], waves["time"], waves["vout"]) == pytest.approx(7.004, abs=1e-6)
+    assert np.all(np.diff(waves["time"]) > 0)
+    assert ".ic v(xsrc.env)" not in run.decks[1]
+    assert "stop when" not in run.decks[-1]
+
+
+def test_train_without_the_state_of_a_piece_fails(tmp_path):
+    class Silent(PieceRun):
+        def simulate(self, name, deck, minutes=12):
+            super().simulate(name, deck, minutes)
+            (self.folder / f"{name}.ic").unlink(missing_ok=True)
+
+    with pytest.raises(macro.BenchError, match="no state"):
+        wake.train(Silent(tmp_path), 8, -10, [(0.1e-6, 0.6e-6), (5.6e-6, None)], 8e-6, "b")

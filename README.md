@@ -319,9 +319,11 @@ still 0 V, so the stage-1 node clamps near -0.7 V at 0 dBm, and the best attempt
 gate pump from the pump node (-0.343 V at tt on the rectifier's schematic), stopped the rectifier
 at -10 dBm, because a gate bias drawn from the RF grows at every power. Every other row of the
 specification and of the project's own is met in the CI run. Also open: CI's CPU time, 23 to
-26% over the plan of Architecture, section 8 (section 3.4, and a row of signoff/pending), and, though no row reads it, the core cell that places the replica beside the
-rectifier is not drawn (section 6). With mismatch at ss_cold some parts wake later than 2 us
-(section 3.1, and a row of signoff/pending).
+26% over the plan of Architecture, section 8 (section 3.4, and a row of signoff/pending), and,
+though no row reads it, the core cell that places the replica beside the rectifier is not drawn
+(section 6, and a row of signoff/pending). With mismatch at ss_cold some parts wake later than 2 us
+(section 3.1, and a row of signoff/pending). The two stretch rows, which gate nothing, are missed
+(wake_m18dbm and pce, section 3), and each has a row of signoff/pending too.
 
 ### 3.6 Trim shares
 
