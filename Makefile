@@ -89,5 +89,18 @@ model-trains: all
 		--train $(TRAIN_OUT)/transistor/spec/train/tt/train.txt --out $(TRAIN_OUT)
 	$(PYTHON) doc/plot_model.py $(TRAIN_OUT)
 
+# ---- rewake gap sweep -------------------------------------------------------------
+# The rewake bench at ss_cold with the gap stepped from 1 to 3 us by 0.05 us, each gap
+# in a folder of its own, then one table of the second burst's figures.
+SWEEP_OUT ?= build/signoff/rewake-sweep
+SWEEP_JOBS ?= 4
+SWEEP_GAPS ?= $(shell $(PYTHON) -c "print(' '.join(f'{1 + 0.05 * k:.2f}u' for k in range(41)))")
+.PHONY: rewake-sweep
+
+rewake-sweep: all
+	printf '%s\n' $(SWEEP_GAPS) | xargs -P $(SWEEP_JOBS) -I GAP \
+		signoff sim signoff/crossings/intwake.toml rewake_gap --corner ss_cold -D gap=GAP --out $(SWEEP_OUT)/gap_GAP
+	$(PYTHON) benches/rewake_sweep.py $(SWEEP_OUT)/gap_*
+
 clean:
 	rm -rf build
