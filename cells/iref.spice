@@ -66,6 +66,18 @@ XMP6 ILIM PG   SP6 SP6  sky130_fd_pr__pfet_01v8_lvt w=0.46 l=1   ad=0.13 as=0.13
 *   final current on a 1.5 V/us rise and less on slower ones: NB is brought up
 *   to a floor below its final level and the loop settles the rest from below.
 *   XMSP no longer takes PG, so this path does not push the mirror.
+* Both paths stop on NB, which after VOUT has collapsed between bursts can still hold
+* about 0.33 V at ss_cold before the collapse reset below has emptied it. On the next
+* rise MDY and MD then stop both paths at once, SY never reaches MS's threshold, and
+* the core creeps up on its own. A third path does not read NB:
+* - CKA holds SA near 0.8*VOUT on any rise, as CKY does SY, and XMS2 pulls PG from
+*   it. XMDZ stops it once VREF rises, and VREF follows the core's current through
+*   RA and RB within about 0.1 us, so it holds no charge over a gap.
+* - XMS2 is regular and 16 um long, an eighth of MS's W/L on a higher threshold,
+*   because the stop on VREF comes late at ss_cold, where at L 8 um VREF stood up
+*   to 5% high when READY rose. XMDZ's 4 um set the stop between that and an early
+*   one at ff_hot, where a wider XMDZ left VREF low at READY. XMUA keeps SA up with
+*   pA like XMUY.
 XMS  PG   SY  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMDY SY   NB  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=10   l=0.5 ad=2.9  as=2.9  pd=20.58 ps=20.58
 XMUY SY   VOUT VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -75,6 +87,10 @@ XMU  SX   VOUT VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.1
 XMSP SQ   VSS VOUT VOUT sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSB SQ   SX  NB   VSS  sky130_fd_pr__nfet_01v8_lvt w=3    l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XCK  VOUT SX  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
+XMS2 PG   SA  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=16  ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMDZ SA   VREF VSS VSS  sky130_fd_pr__nfet_01v8_lvt w=4    l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMUA SA   VOUT VOUT VOUT sky130_fd_pr__pfet_01v8     w=0.42 l=1   ad=0.12 as=0.12 pd=1.42 ps=1.42
+XCKA VOUT SA  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 
 * ---- collapse reset -------------------------------------------------------------
 * Once VOUT has collapsed between bursts, NB would keep about 0.3 V at ss_cold,
@@ -83,8 +99,10 @@ XCK  VOUT SX  sky130_fd_pr__cap_mim_m3_1 w=4 l=4
 * drain SY and SX at once, and the core would creep up on its own. NH holds VOUT's
 * peak, and XMIP, powered from it, raises RZ once VOUT is near VSS. RZ empties NB and
 * returns SX, SY and PG to VSS, and holds them until XMIN pulls it down as VOUT
-* passes about 0.6 V on the next rise, so the start-up paths act as from zero.
-* After a short burst NH is only about 0.45 V at ss_cold, which sets the sizes:
+* passes about 0.6 V on the next rise. After a short burst NH is only about 0.45 V
+* at ss_cold, so RZ rises only with VOUT below about 0.15 V and NB empties over some
+* hundreds of ns; when the RF returns sooner, XMS2 above starts the core. The low NH
+* sets the sizes:
 * - XMIP is wide and XMIN long, so RZ rises with VOUT still near 0.15 V.
 * - NB's device is lvt and wide, to empty 0.5 pF at that gate drive.
 * - The other three are regular and long. They pull a node up from below VSS but
