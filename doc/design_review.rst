@@ -256,11 +256,11 @@ The findings are listed in order of severity.
        0.97 to 1.01 V.
      - startup (ref_ready_ramp_us, vout_ref_ready_v), bursts (start_stall_false_wakes)
    * - M4
-     - After a 0.5 us burst and a 5 us gap, NB stayed charged and WAKE came 2.24 us after the RF
-       returned at ss_cold.
+     - After a 0.5 us burst and a gap, NB stays charged at ss_cold; WAKE came up to 2.24 us
+       after the RF returned.
      - blocks t_wake in use
-     - A collapse reset in iref empties NB.
-     - rewake
+     - Collapse reset; a start-up path stopped by VREF, not NB.
+     - rewake, rewake_1u9, rewake_2u15
    * - M5
      - Each trim trial started from the previous decision; from "above", a threshold a few mV
        over 1.20 V did not flip the preamp within the reset, and codes ended up to 14 mV high.

@@ -56,12 +56,11 @@ The macro's pins are listed below. Logic levels are 0 and VOUT.
 ## 3. Results
 
 Every figure of a circuit below comes from one run of `.ci/run` (which calls `signoff run` on
-each configuration in signoff/) on a fresh clone of commit f0a97ba with an empty HOME, on the
+each configuration in signoff/) on a fresh clone of commit 26f1a19 with an empty HOME, on the
 machine's eight cores, with the three corners tt, ss_cold and ff_hot, unless it names another
-run. The circuits are those of commit 8bcfcdd, whose CI run on another machine gave the same
-figures, except the bursts bench's, whose gaps now run as pieces (section 3.4). The model's
-figures come from the model bench of the same run (section 3.9), and its burst trains from
-`make model-trains` on a fresh clone of commit 8bcfcdd (section 3.10). The core (rectifier,
+run. The model's figures come from the model bench of the same run (section 3.9), and its burst
+trains from `make model-trains` on a fresh clone of commit 8bcfcdd (section 3.10), whose
+reference lacks the third start-up path of section 3.1. The core (rectifier,
 replica and follower) is drawn, and every bench that holds one of its cells runs the extracted
 netlist with capacitance (section 6). The reference,
 limiter, divider, comparator and storage capacitor are schematics with junction areas and
@@ -72,22 +71,22 @@ lies.
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | function_typical, function_corners (WAKE rises once and stays high) | 1 | 1 | every corner | extracted core | met |
-| t_wake, RF on at -10 dBm to WAKE (us) | at most 2 | 1.813 | ss_cold (tt 1.316, ff_hot 0.994) | extracted core | met |
+| t_wake, RF on at -10 dBm to WAKE (us) | at most 2 | 1.765 | ss_cold (tt 1.298, ff_hot 0.994) | extracted core | met |
 | wake_clean, early WAKE pulses | 0 | 0 | every corner | extracted core | met |
-| vout_m10dbm, output at -10 dBm into 2 uA (V) | at least 1.35 | 1.410 | ff_hot (tt 1.539, ss_cold 1.645) | extracted core | met |
+| vout_m10dbm, output at -10 dBm into 2 uA (V) | at least 1.35 | 1.410 | ff_hot (tt 1.540, ss_cold 1.645) | extracted core | met |
 | comp_benefit, compensated over grounded current | at least 1.3 | 1.128 | tt | extracted core | out of reach |
-| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.180 to 1.193 | corners, 0 to 70 C | extracted core | met |
-| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.172 to 1.207 | tt, 0 to 70 C | extracted core | met |
+| vth_trimmed, threshold after a 27 C trim (V) | 1.16 to 1.24 | 1.179 to 1.194 | corners, 0 to 70 C | extracted core | met |
+| vth_trimmed_mismatch, mean +- 3 sigma, 20 samples (V) | 1.16 to 1.24 | 1.170 to 1.207 | tt, 0 to 70 C | extracted core | met |
 | vth_untrimmed, code 8 (V, reported) | none | 1.180 to 1.205 | corners, 0 to 70 C | extracted core | measured |
-| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.144 to 1.227 | tt, 0 to 70 C | extracted core | measured |
-| hysteresis (mV) | at least 50 | 58.1 | ff_hot 0 C | extracted core | met |
-| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.755 | ss_cold | extracted core | met |
+| vth_untrimmed_mismatch, mean +- 3 sigma (V, reported) | none | 1.134 to 1.234 | tt, 0 to 70 C | extracted core | measured |
+| hysteresis (mV) | at least 50 | 58.05 | ff_hot 27 C | extracted core | met |
+| limiter, highest output at 0 dBm (V) | at most 1.95 | 1.756 | ss_cold | extracted core | met |
 | own_current at 1.20 V (uA) | at most 1.8 | 1.648 | tt | extracted core | met |
-| model_startup, model against transistor start-up at -10 dBm (%, section 3.9) | at most 15 | 3.96 | tt (ss_cold 3.74, ff_hot 4.99) | model against extracted core | met |
+| model_startup, model against transistor start-up at -10 dBm (%, section 3.9) | at most 15 | 3.02 | tt (ss_cold 2.73, ff_hot 3.81) | model against extracted core | met |
 | follower_pm (deg) | at least 60 | 91.6 | ss_cold | extracted follower | met |
-| ref_startup (us) | at most 1.0 | 0.692 | tt | extracted core | met |
-| follower_startup (us) | at most 2.0 | 1.123 | ss_cold | extracted core | met |
-| limiter_pm (deg) | at least 45 | 52.1 | ss_cold | schematic | met |
+| ref_startup (us) | at most 1.0 | 0.501 | ss_cold | extracted core | met |
+| follower_startup (us) | at most 2.0 | 1.246 | ss_cold | extracted core | met |
+| limiter_pm (deg) | at least 45 | 50.9 | ss_cold | schematic | met |
 | logic_bench, logic_reset (failures, unknown outputs) | 0 | 0 | logic | RTL | met |
 | flow_violations, slack_slow, slack_fast (ns) | 0, at least 0 | 0, 4.535, 0.257 | flow | gate netlist | met |
 | wake_m18dbm (stretch, from a preset VOUT of 1.10 V) | 1 | 0 | tt | extracted core | missed |
@@ -98,37 +97,42 @@ The project's own rows, from the design review, are listed next.
 | Row | Limit | Worst | Where | Netlist | Status |
 |---|---|---|---|---|---|
 | false_wake_bursts, WAKE edges below the trimmed window | 0 | 0 | ss_cold and ff_hot | extracted core | met |
-| rewake_t_wake, RF back on at -10 dBm after a 0.5 us burst and 5 us off, to WAKE (us, section 3.1) | at most 2 | 1.739 | ss_cold (tt 1.235, ff_hot 0.866) | extracted core | met |
+| rewake_t_wake, RF back on at -10 dBm after a 0.5 us burst and 5 us off, to WAKE (us, section 3.1) | at most 2 | 1.716 | ss_cold (tt 1.250, ff_hot 0.868) | extracted core | met |
 | rewake_clean, WAKE pulses before the second burst's wake edge | 0 | 0 | every corner | extracted core | met |
-| wake_fall_vout, VOUT when WAKE falls after the RF stops (V) | at least 1.00 | 1.007 | ff_hot (tt 1.026, ss_cold 1.017) | extracted core | met |
-| vref_at_ready, VREF's error when READY rises (%) | at most 5 | 3.7 | ff_hot (tt 0.6, ss_cold 1.3) | extracted core | met |
+| rewake_1u9_t_wake, the same after a 1.9 us gap (us, section 3.1) | at most 2 | 1.806 | ss_cold | extracted core | met |
+| rewake_1u9_clean, early WAKE pulses after a 1.9 us gap | 0 | 0 | ss_cold | extracted core | met |
+| rewake_2u15_t_wake, the same after a 2.15 us gap (us, section 3.1) | at most 2 | 1.868 | ss_cold | extracted core | met |
+| rewake_2u15_clean, early WAKE pulses after a 2.15 us gap | 0 | 0 | ss_cold | extracted core | met |
+| wake_fall_vout, VOUT when WAKE falls after the RF stops (V) | at least 1.00 | 1.015 | ff_hot (tt 1.030, ss_cold 1.021) | extracted core | met |
+| vref_at_ready, VREF's error when READY rises (%) | at most 5 | 4.5 | ff_hot (tt 1.2, ss_cold 2.3) | extracted core | met |
 | pump_node_min, stage-1 pump node at 0 dBm (V) | at least -0.3 | -0.709 | ss_cold | extracted core | out of reach |
-| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.923 | ss_cold | extracted core | met |
+| device_voltage_max, rectifier junctions and gates at 0 dBm (V) | at most 1.95 | 1.920 | ss_cold | extracted core | met |
 | limiter_step, -10 to 0 dBm step with READY high (V) | at most 1.95 | 1.753 | ss_cold | extracted core | met |
 | limiter_leak_ff, regulating clamp at 1.45 V (uA) | at most 5 | 0.526 | ff_hot | schematic | met |
 | limiter_sink_ss, 200 uA point of the regulating clamp (V) | at most 1.90 | 1.738 | ss_cold | schematic | met |
-| limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.827 | tt | schematic | met |
+| limiter_handover, 200 uA handover after READY (V) | at most 1.95 | 1.828 | tt | schematic | met |
 | startup_clamp_leak_ff, start-up clamp at 1.25 V (uA) | at most 2 | 1.608 | ff_hot | schematic | met |
 | startup_clamp_sink_ss, 200 uA point of the start-up clamp (V) | at most 1.90 | 1.824 | ss_cold | schematic | met |
-| model_fit_residual, largest RMS residual of the model's block fits (%, section 3.9) | at most 15 | 12.43 | ss_cold (tt 6.74, ff_hot 6.32) | model against extracted core | met |
+| model_fit_residual, largest RMS residual of the model's block fits (%, section 3.9) | at most 15 | 13.29 | ss_cold (tt 6.75, ff_hot 6.44) | model against extracted core | met |
 | rect_current, rectifier into 1.20 V at -10 dBm (uA) | at least 10 | 11.56 | ss_cold | extracted rect | met |
 | replica_voltage, replica at 50 nA (V) | 0.2 to 0.5 | 0.231 | ff_hot | extracted replica | met |
 | follower_offset, follower (mV) | -10 to 10 | 1.79 | ss_cold | extracted follower | met |
 
 The planted faults (the limiter sense-divider swap, the logic range-flag slip, the reference's
 ICMP and ILIM outputs swapped at the top level, and the replica drawn at L 0.18 um) were all
-caught; the swapped outputs failed model_startup with 26.8% at tt (section 3.9). The run ended
-SIGNOFF PASS for rect, replica and follower and SIGNOFF OPEN for intwake, with 207 tests
-passed, and its wall time was 1,671 s.
+caught; the swapped outputs failed model_startup with 26.1% at tt (section 3.9). The run ended
+SIGNOFF PASS for rect, replica and follower and SIGNOFF OPEN for intwake, with 212 tests
+passed, and its wall time was 2,810 s, with the rewake gap sweep of section 3.1 running beside
+it.
 
-vth_trimmed_mismatch keeps 11.6 mV at its low end (tt, 0 C, mean less 3 sigma of 20 samples).
+vth_trimmed_mismatch keeps 9.6 mV at its low end (tt, 0 C, mean less 3 sigma of 20 samples).
 The comparator's preamp is held in its "below" state while TRST is high, so each trial of the
 trim search decides from below (section 3.11). Over the 20 samples the trimmed threshold's sigma
-is 4.6 to 5.0 mV against 11.4 to 13.7 mV untrimmed, and the codes run from 7 to 10.
+is 4.9 to 5.5 mV against 13.8 to 16.5 mV untrimmed, and the codes run from 6 to 10.
 
 The bursts bench gives no WAKE pulse at ss_cold or ff_hot, on the stall at 1.12 V after a decay
 from 1.10 to 0.40 V, on the zero-state ramp to 1.00 V that stalls, or in the burst train (section
-3.8, which also reads the train's vref_ready_err_pct of 74.6% at ff_hot). The limit bench stops at 4.5 us, while VOUT is still rising on the start-up clamp's release,
+3.8, which also reads the train's vref_ready_err_pct of 73.9% at ff_hot). The limit bench stops at 4.5 us, while VOUT is still rising on the start-up clamp's release,
 so the handover at the full 0 dBm current is judged by limiter_handover in limdc, which forces
 200 uA.
 
@@ -141,15 +145,17 @@ read as logic levels of VOUT. The start-up clamp's holding level is VOUT average
 
 | Corner | Code | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VOUT at READY (V) | Start-up clamp hold (V) | VOUT at 6 us (V) | VREF (V) | VREF peak (%) | VREF error at READY (%) | VB (V) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt      | 8 | 0.675 | 1.278 | 1.316 | 1.491 | 1.518 | 1.539 | 0.702 | 1.5 | 0.6 | 0.356 |
-| ss_cold | 8 | 0.767 | 1.790 | 1.813 | 1.627 | 1.640 | 1.645 | 0.700 | 5.9 | 1.3 | 0.436 |
-| ff_hot  | 7 | 0.594 | 0.937 | 0.994 | 1.317 | 1.352 | 1.410 | 0.702 | 0.2 | 3.7 | 0.250 |
+| tt      | 8 | 0.679 | 1.260 | 1.298 | 1.492 | 1.518 | 1.540 | 0.702 | 2.1 | 1.2 | 0.356 |
+| ss_cold | 8 | 0.769 | 1.742 | 1.765 | 1.624 | 1.640 | 1.645 | 0.700 | 10.3 | 2.3 | 0.436 |
+| ff_hot  | 7 | 0.598 | 0.939 | 0.994 | 1.318 | 1.352 | 1.410 | 0.702 | 0.2 | 4.5 | 0.250 |
 
 VREF peak is VREF's largest excursion above its settled value and VREF error at READY its
 distance from it when READY rises. READY sets the wake time at every corner. WAKE follows it by
-38, 23 and 57 ns at tt, ss_cold and ff_hot, the comparator's decision from its held "below"
+38, 23 and 56 ns at tt, ss_cold and ff_hot, the comparator's decision from its held "below"
 state (section 3.8); in the CI run of commit 5331a8b, with no hold, it followed within 1 ns. At
-ss_cold the margin to 2 us is 0.19 us. The ready timer sets these times (section 3.8). At ff_hot
+ss_cold the margin to 2 us is 0.235 us. VREF's peak at ss_cold, 10.3% above its settled value,
+comes from the third start-up path, which VREF itself stops (below); it has settled to 2.3% when
+READY rises. The ready timer sets these times (section 3.8). At ff_hot
 VOUT is held near 1.35 V by the start-up clamp until its release after READY, so vout_m10dbm
 there is read on a rising output.
 
@@ -163,25 +169,46 @@ the wake bench's records in the same CI run).
 ![start-up at -10 dBm](doc/wake.png)
 
 The rewake bench runs the same trim, then a 0.5 us burst at -10 dBm from zero state, 5 us with
-the RF off and the RF back on at -10 dBm for 2.5 us. The first burst lifts VOUT to 0.95, 0.85 and
+the RF off and the RF back on at -10 dBm for 2.5 us. The first burst lifts VOUT to 0.94, 0.85 and
 1.05 V at tt, ss_cold and ff_hot, too little for WAKE, and the gap brings it back to 2 mV or
-less. The second burst's figures are listed below (same CI run, extracted core), with times
-from the second envelope's 50% point.
+less. The benches rewake_1u9 and rewake_2u15 run the same with gaps of 1.9 and 2.15 us at
+ss_cold, which end with VOUT at 0.130 and 0.057 V. The second burst's figures are listed below
+(same CI run, extracted core), with times from the second envelope's 50% point.
 
 | Corner | Code | First peak (V) | VOUT at 1.20 V (us) | READY (us) | WAKE (us) | VREF peak (%) | VREF error at READY (%) |
 |---|---|---|---|---|---|---|---|
-| tt      | 8 | 0.946 | 0.621 | 1.197 | 1.235 | 1.7 | 1.0 |
-| ss_cold | 8 | 0.852 | 0.709 | 1.715 | 1.739 | 6.2 | 1.5 |
-| ff_hot  | 7 | 1.049 | 0.575 | 0.809 | 0.866 | 0.5 | 0.8 |
+| tt      | 8 | 0.944 | 0.625 | 1.212 | 1.250 | 1.4 | 0.8 |
+| ss_cold | 8 | 0.851 | 0.711 | 1.693 | 1.716 | 10.2 | 2.2 |
+| ff_hot  | 7 | 1.046 | 0.577 | 0.812 | 0.868 | 0.1 | 1.6 |
+| ss_cold, 1.9 us gap | 8 | 0.851 | 0.614 | 1.782 | 1.806 | 8.1 | 1.3 |
+| ss_cold, 2.15 us gap | 8 | 0.851 | 0.651 | 1.844 | 1.868 | 10.1 | 1.3 |
 
-The reference's collapse reset makes the second start-up act as one from zero. iref holds
-VOUT's peak on a node of its own, and an inverter powered from that node raises a reset once
-VOUT is near VSS. The reset empties the core's gate node and returns the start-up paths' nodes
-to VSS until VOUT passes about 0.6 V on the next rise. With shorter gaps at ss_cold the second
-wake came 1.636, 1.746 and 1.752 us after the RF returned for gaps of 0.5, 1 and 2.3 us, and
-1.651 us after a 0.65 us burst and a 2.3 us gap (the rewake bench with the burst or gap changed,
-`signoff sim signoff/intwake.toml rewake --corner ss_cold` on copies of commit a5f0191, whose
-circuits differ from commit 8bcfcdd only in the trim reset of section 3.11). The bench runs the
+After VOUT has collapsed between bursts, the core's gate node NB can still hold about 0.33 V at
+ss_cold, and the two start-up paths that stop on NB read that as a running core. A third path
+starts the core whatever NB and the start-up nodes hold when VOUT rises again: a node coupled
+to VOUT's rise pulls the mirror's gate until VREF rises, and VREF, loaded by its resistors,
+holds no charge over a gap. iref also keeps its collapse reset: it holds VOUT's peak on a node
+of its own, and an inverter powered from that node raises a reset once VOUT is near VSS, which
+empties NB and returns the start-up paths' nodes to VSS until VOUT passes about 0.6 V on the
+next rise.
+
+The gap after the 0.5 us burst was stepped from 1 to 3 us by 0.05 us at ss_cold (the bench
+rewake_gap of signoff/crossings/intwake.toml, `signoff sim signoff/crossings/intwake.toml
+rewake_gap --corner ss_cold -D gap=...` for each gap as `make rewake-sweep` runs it, tabled by
+benches/rewake_sweep.py, extracted core), on commit 26f1a19 and, before the third path, on
+commit 7abc395. With the third path the second wake came 1.580 to 1.868 us after the RF
+returned, the latest after a 2.15 us gap, 0.10 us after the wake from zero state (1.765 us),
+where the collapse reset has begun but not finished; before it, 2.008 to 2.199 us for gaps of
+1.80 to 2.15 us. No gap gave an early WAKE pulse in either sweep. Some of the gaps are listed
+below.
+
+| Gap (us) | 1.00 | 1.30 | 1.60 | 1.75 | 1.80 | 1.90 | 2.00 | 2.10 | 2.15 | 2.20 | 2.30 | 2.50 | 3.00 |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| VOUT when the RF returns (V) | 0.433 | 0.326 | 0.226 | 0.178 | 0.162 | 0.130 | 0.099 | 0.070 | 0.057 | 0.045 | 0.028 | 0.011 | 0.003 |
+| t_wake, commit 7abc395 (us) | 1.747 | 1.838 | 1.938 | 1.990 | 2.008 | 2.083 | 2.123 | 2.183 | 2.199 | 1.924 | 1.753 | 1.735 | 1.735 |
+| t_wake, commit 26f1a19 (us) | 1.580 | 1.641 | 1.703 | 1.734 | 1.746 | 1.806 | 1.830 | 1.856 | 1.868 | 1.812 | 1.727 | 1.715 | 1.716 |
+
+The bench runs the
 two bursts with the 0.05 ns step ceiling and the gap, with the RF off, as a transient of its own
 with a 2 ns ceiling, started from the node voltages at the first burst's end (the source's
 envelope states left out), and joins the three records. VOUT, WAKE and VREF over the sequence
@@ -192,11 +219,11 @@ are plotted below (doc/plot_wake.py, from the rewake bench's records in the same
 ### 3.2 Gate RC and reference start-up
 
 Two tail devices in the follower bring the shunt-gate time constant to 0.280 us at ss_cold
-(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 1.123 us on the
+(stab, fol_tau_us), within the 0.3 us of the design, and follower_startup to 1.246 us on the
 extracted follower. The startup bench steps VOUT to 1.20 V and ramps it from zero in 5 us. After
-the step the reference current is within 5% of its final value in 0.692, 0.688 and 0.616 us at tt, ss_cold and
-ff_hot. On the ramp it is within 5% before VOUT reaches 1.20 V, from a VOUT of 0.987, 1.008 and
-0.972 V at tt, ss_cold and ff_hot, inside the 1.10 V by which the design wants it settled (the landed design reached
+the step the reference current is within 5% of its final value in 0.466, 0.501 and 0.348 us at tt, ss_cold and
+ff_hot. On the ramp it is within 5% before VOUT reaches 1.20 V, from a VOUT of 0.982, 1.003 and
+0.968 V at tt, ss_cold and ff_hot, inside the 1.10 V by which the design wants it settled (the landed design reached
 1.150 V at ss_cold). Two changes did it: the reference's start-up paths stop once the core
 conducts (section 3.8), and the mirror's source resistors lie over an n-well on VOUT, so that
 their capacitance moves with VOUT instead of drawing on the branches while VOUT rises. With them
@@ -263,7 +290,14 @@ section 3.7: the passives crossings of this span move it, sf and fs do not.
 
 ### 3.4 CPU time
 
-The CI run of section 3 (commit f0a97ba, fresh clone, empty HOME, on the eight cores of this
+The figures of this section come from the CI run of commit f0a97ba. The benches rewake_1u9
+and rewake_2u15, added after it, run once each at ss_cold, where one run took 4.7 minutes alone
+(`signoff sim signoff/crossings/intwake.toml rewake_gap --corner ss_cold -D gap=2.15u` on commit
+9252b9e), so they add about 10 CPU-minutes. The CI run of commit 26f1a19 that section 3 quotes
+took 2,810 s of wall time and 232.5 CPU-minutes, with the rewake gap sweep running beside it on
+the same cores, so neither figure stands for CI alone.
+
+The CI run of commit f0a97ba (fresh clone, empty HOME, on the eight cores of this
 machine, an AMD EPYC, timed with `/usr/bin/time -v`) took 1,671 s of wall time and 9,759 s of
 user and 96 s of system CPU time, 164.3 CPU-minutes in all, with signoff running eight runs at
 once. Every ngspice run keeps one thread (`set num_threads=1`, since ngspice's OpenMP took two
@@ -373,12 +407,12 @@ crossing the trimmed falling threshold (vth_fall_v, from slow ramps) to the WAKE
 
 | Corner | Code | Falling threshold (V) | VOUT when the RF stops (V) | VOUT when WAKE falls (V) | Fall delay (us) | VREF at the fall (V) | TAP at the fall (V) |
 |---|---|---|---|---|---|---|---|
-| tt      | 8 | 1.133 | 1.516 | 1.026 | 0.151 | 0.630 | 0.605 |
-| ss_cold | 8 | 1.116 | 1.635 | 1.017 | 0.183 | 0.607 | 0.586 |
-| ff_hot  | 7 | 1.125 | 1.346 | 1.007 | 0.120 | 0.624 | 0.606 |
+| tt      | 8 | 1.133 | 1.517 | 1.030 | 0.146 | 0.634 | 0.608 |
+| ss_cold | 8 | 1.117 | 1.636 | 1.021 | 0.175 | 0.613 | 0.590 |
+| ff_hot  | 7 | 1.125 | 1.351 | 1.015 | 0.112 | 0.631 | 0.612 |
 
 The nominal ff_hot part trims to code 7 (section 3.11), whose falling threshold lies 19 mV
-below code 8's, so WAKE falls there at 1.007 V; at code 8 it fell at 1.026 V (CI run of commit
+below code 8's, so WAKE falls there at 1.015 V; at code 8 it fell at 1.026 V (CI run of commit
 a5f0191, before the trim reset of section 3.11).
 
 The landed design let WAKE fall at 0.818 V at tt and 0.761 V at ff_hot, and at ss_cold not at all
@@ -400,7 +434,7 @@ WAKE has some 0.12 us from the falling threshold to 1.00 V. Five changes bring t
   VOUT of 1.067 V, 58 mV under the falling threshold as VREF sagged, and WAKE fell 115 ns later,
   95 ns of it in PA's slew to the second stage's trip.
 - The hysteresis segment is 4.4% of the string instead of 5.5%, which raises the falling
-  threshold by some 19 mV; the hysteresis is 58.1 mV or more (section 3).
+  threshold by some 19 mV; the hysteresis is 58.05 mV or more (section 3).
 
 Tried on the way and recorded in the design failures list: 20 fF in XCC let WAKE fall at 1.007
 and 1.032 V at tt and ss_cold but left VREF 6.7% low at READY at ff_hot and the limiter's
@@ -477,15 +511,15 @@ are listed below.
 
 | Corner | t_wake transistors (us) | t_wake model (us) | startup_err_pct | Code transistors / model | Largest fit residual (%) | Noise at VOUT (uV rms) | Ceff (pF) |
 |---|---|---|---|---|---|---|---|
-| tt      | 1.316 | 1.264 | 3.96 | 8 / 8 | 6.74 (VB's lag) | 801 | 6.13 |
-| ss_cold | 1.813 | 1.746 | 3.74 | 8 / 8 | 12.43 (blocks' capacitance) | 824 | 6.78 |
-| ff_hot  | 0.994 | 0.944 | 4.99 | 7 / 7 | 6.32 (VB's lag) | 875 | 5.22 |
+| tt      | 1.298 | 1.258 | 3.02 | 8 / 8 | 6.75 (VB's lag) | 785 | 6.17 |
+| ss_cold | 1.765 | 1.717 | 2.73 | 8 / 8 | 13.29 (blocks' capacitance) | 808 | 6.82 |
+| ff_hot  | 0.994 | 0.957 | 3.81 | 7 / 7 | 6.44 (VB's lag) | 858 | 5.29 |
 
 The residuals are RMS errors of each fit against its own run, in percent of the fitted
-quantity's scale, and the leave-one-out error of the rectifier's tables. The largest, 12.4% at
+quantity's scale, and the leave-one-out error of the rectifier's tables. The largest, 13.3% at
 ss_cold, is the blocks' capacitance: the limiter draws a 2.5 uA pulse for about 0.1 us at a VOUT
 near 0.7 V while its gate drive parks, which no capacitance follows, and which delays VOUT by
-about 20 ns. The model's start-up lies 0.05 to 0.07 us before the transistors' at every corner.
+about 20 ns. The model's start-up lies 0.04 to 0.05 us before the transistors' at every corner.
 
 ![model start-up against the transistors](doc/model_startup.png)
 
@@ -497,7 +531,7 @@ plotted below.
 The planted fault tests/faults/iref_outputs_swapped.patch swaps the reference's ICMP and ILIM
 outputs at the top level, a slip of port order that no block run sees. The ready timer then runs
 on the limiter's smaller current: in the CI run of section 3 the patched transistors woke at
-1.728 us at tt against the model's 1.264 us, a startup_err_pct of 26.8, and model_startup
+1.703 us at tt against the model's 1.258 us, a startup_err_pct of 26.1, and model_startup
 failed.
 
 ### 3.10 Burst trains and wake against power
@@ -621,18 +655,18 @@ fix and the bench that covers it. Their state is summarised below.
 | 15 | comp_benefit at 1.09 | open: out of reach, three attempts |
 | 16 | stage-1 injection at start-up | fixed in layout: closed rings; no bench can confirm |
 | 17 | bias nodes loaded by 1 Mohm in benches | fixed |
-| 18 | WAKE high far below the window after the RF stops | fixed: wake_fall_vout 1.007 V worst |
-| 19 | VREF overshoot at start-up | fixed: vref_at_ready 3.7% worst |
+| 18 | WAKE high far below the window after the RF stops | fixed: wake_fall_vout 1.015 V worst |
+| 19 | VREF overshoot at start-up | fixed: vref_at_ready 4.5% worst |
 | 20 | rate rules count normal operation | fixed: rules of section 3.10 (model/rates.py) |
 | 21 | thresholds from the start-up ramp | fixed: slow ramps; the same code at every corner (section 3.11) |
-| 22 | READY as one delay, no VREF state | fixed: model_startup 5.0% worst |
+| 22 | READY as one delay, no VREF state | fixed: model_startup 3.8% worst |
 | 23 | trim shares do not close | fixed: force and sense tester (section 3.6) |
 | 24 | reference deviation undeclared | fixed: section 3.7 |
 | 25 | nothing places the replica by the rectifier | open: the core cell is not drawn |
 | M1 | WAKE pulse on a stalled ramp at ff_hot | fixed (bursts) |
 | M2 | a 0.1 ns step ceiling costs 7% | kept at 0.05 ns |
 | M3 | reference current 5.9% high on the ss_cold ramp | fixed with 19 |
-| M4 | slow wake after a short burst and a gap | fixed: collapse reset in iref (rewake) |
+| M4 | slow wake after a short burst and a gap | fixed: collapse reset and a start-up path stopped by VREF in iref (rewake, rewake_1u9, rewake_2u15) |
 | M5 | trim trials started from the last decision | fixed: comparator held "below" during TRST (trim) |
 
 ## 4. Set-up
@@ -670,6 +704,7 @@ fewer corners.
 | wake | command | trim at 27 C through d_cosim, then a -10 dBm burst on the whole macro from zero state |
 | sens | command | the same at -18 dBm, from a preset state (VOUT at 1.10 V, every other node at 0 V, printed as preset_vout_v) for 4 us |
 | rewake | command | trim at 27 C, then a 0.5 us burst at -10 dBm from zero state, 5 us with the RF off and the RF back on at -10 dBm for 2.5 us, the gap run as a piece of its own (section 3.1) |
+| rewake_1u9, rewake_2u15 | command | the same with gaps of 1.9 and 2.15 us, at ss_cold only (section 3.1) |
 | bursts | command | trim, VOUT forced through an ending burst and a stall at 1.12 V, a zero-state ramp that stalls at 1.00 V, then three -10 dBm bursts with gaps |
 | wakefall | command | trim at 27 C, then -10 dBm from zero state until WAKE has been high for 1 us, then the RF off, recorded until WAKE falls or VOUT is below 0.7 V |
 | trim | command | trim at 27 C, then threshold ramps at 0, 27 and 70 C across the trimmed window and the untrimmed threshold that the found code implies, with 20 mismatch samples at tt |
@@ -697,6 +732,9 @@ at tt (benches train, wake_m15 and wake_m5 of the same file), replays the model'
 and draws the model's curves (sections 3.9 and 3.10). `make trim-span` runs the trim at the four crossings
 that move the untrimmed threshold most, then 20 mismatch samples at the one farthest from
 1.20 V, and fails unless every crossing keeps a code to spare at each end at 3 sigma.
+`make rewake-sweep` runs the rewake bench at ss_cold with the gap stepped from 1 to 3 us by
+0.05 us (bench rewake_gap of the same file, `SWEEP_JOBS` runs at once) and prints one table of
+the second burst's figures (benches/rewake_sweep.py).
 
 Design failures met on the way are kept in doc/failures.md, and the design review table in
 doc/design_review.rst.
