@@ -70,12 +70,15 @@ XMP6 ILIM PG   SP6 SP6  sky130_fd_pr__pfet_01v8_lvt w=0.46 l=1   ad=0.13 as=0.13
 * about 0.33 V at ss_cold before the collapse reset below has emptied it. On the next
 * rise MDY and MD then stop both paths at once, SY never reaches MS's threshold, and
 * the core creeps up on its own. A third path does not read NB:
-* - CKA holds SA near 0.8*VOUT on any rise, as CKY does SY, and XMS2 pulls PG from
-*   it. XMDZ stops it once VREF rises, and VREF follows the core's current through
-*   RA and RB within about 0.1 us, so it holds no charge over a gap.
+* - CKA, the size of CKY, couples SA to VOUT, and XMS2 pulls PG from it. XMS2's
+*   gate is most of SA's load, so SA follows about 0.65*VOUT, on the rise and on
+*   the fall alike, and XMS2 pulls PG only from a VOUT of about 1.2 V at ss_cold, after
+*   MS has acted on a rise from zero. XMDZ stops it once VREF rises, and VREF
+*   follows the core's current through RA and RB within about 0.1 us, so it holds
+*   no charge over a gap.
 * - XMS2 is regular and 16 um long, an eighth of MS's W/L on a higher threshold,
 *   because the stop on VREF comes late at ss_cold, where at L 8 um VREF stood up
-*   to 5% high when READY rose. XMDZ's 4 um set the stop between that and an early
+*   to 5.2% high when READY rose. XMDZ's 4 um set the stop between that and an early
 *   one at ff_hot, where a wider XMDZ left VREF low at READY. XMUA keeps SA up with
 *   pA like XMUY.
 XMS  PG   SY  VSS  VSS  sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2   ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -290,12 +290,17 @@ section 3.7: the passives crossings of this span move it, sf and fs do not.
 
 ### 3.4 CPU time
 
-The figures of this section come from the CI run of commit f0a97ba. The benches rewake_1u9
-and rewake_2u15, added after it, run once each at ss_cold, where one run took 4.7 minutes alone
-(`signoff sim signoff/crossings/intwake.toml rewake_gap --corner ss_cold -D gap=2.15u` on commit
-9252b9e), so they add about 10 CPU-minutes. The CI run of commit 26f1a19 that section 3 quotes
-took 2,810 s of wall time and 232.5 CPU-minutes, with the rewake gap sweep running beside it on
-the same cores, so neither figure stands for CI alone.
+The figures of this section come from the CI run of commit f0a97ba unless they name another
+run. Since then the reference has gained a third start-up path and CI the benches rewake_1u9 and
+rewake_2u15, which run once each at ss_cold; one such run took 4.7 minutes alone (`signoff sim
+signoff/crossings/intwake.toml rewake_gap --corner ss_cold -D gap=2.15u` on commit 9252b9e).
+The CI run of commit 44663c7 (fresh clone, empty HOME, the eight cores to itself, the circuits
+and benches of commit 26f1a19) took 1,814 s of wall time and 182.8 CPU-minutes, 18.5 more than
+that of f0a97ba; the two benches account for about 10 of them, and the rest was not traced. The
+rewake, rewake_1u9 and rewake_2u15 benches each run the same trim and the same first burst at
+ss_cold. The CI run of commit 26f1a19 that section 3 quotes took 2,810 s and 232.5
+CPU-minutes with the rewake gap sweep running beside it, so neither figure stands for CI alone.
+No two-core run has been made since f0a97ba.
 
 The CI run of commit f0a97ba (fresh clone, empty HOME, on the eight cores of this
 machine, an AMD EPYC, timed with `/usr/bin/time -v`) took 1,671 s of wall time and 9,759 s of
@@ -352,8 +357,9 @@ pump_node_min is recorded as out of reach with three attempt records too: during
 still 0 V, so the stage-1 node clamps near -0.7 V at 0 dBm, and the best attempt, a native-diode
 gate pump from the pump node (-0.343 V at tt on the rectifier's schematic), stopped the rectifier
 at -10 dBm, because a gate bias drawn from the RF grows at every power. Every other row of the
-specification and of the project's own is met in the CI run. Also open: CI's CPU time, 23 to
-26% over the plan of Architecture, section 8 (section 3.4, and a row of signoff/pending), and,
+specification and of the project's own is met in the CI run. Also open: CI's CPU time, 182.8
+CPU-minutes on eight cores in the CI run of commit 44663c7, 41% over the plan of Architecture,
+section 8 (section 3.4, and a row of signoff/pending), and,
 though no row reads it, the core cell that places the replica beside the rectifier is not drawn
 (section 6, and a row of signoff/pending). With mismatch at ss_cold some parts wake later than 2 us
 (section 3.1, and a row of signoff/pending). The two stretch rows, which gate nothing, are missed
@@ -460,7 +466,7 @@ At ff_hot READY rose inside that time on the bursts bench's two stalls, and WAKE
 40 ns at a VOUT of 1.00 to 1.03 V (CI run of commit 5331a8b). While READY is low the preamp's
 output PA is now tied to its tail node, the "below" state, so the comparator leaves every
 start-up with WAKE low and decides "above" only once READY is up: the bursts bench gives no
-WAKE pulse at ss_cold or ff_hot, and WAKE follows READY by 23 to 57 ns (section 3.1). In the burst
+WAKE pulse at ss_cold or ff_hot, and WAKE follows READY by 23 to 56 ns (section 3.1). In the burst
 train at ff_hot VOUT falls to 0.12 V in the last gap. READY falls to 0.05 V when the ready reset
 empties the timer, but once VOUT is below about 0.3 V its pull-down, whose gate is driven from
 VOUT, is nearly off, and the limiter's release capacitor XCR, still at 0.64 V, drives 20 to 40 nA

@@ -75,7 +75,7 @@ ones say so and stand in signoff/pending too.
 | After a 0.5 us burst at -10 dBm and 5 us with the RF off, WAKE came 2.24 us after the RF returned at ss_cold, against 1.81 us from zero, and 2.23 us after a 2.3 us gap (the rewake bench, `signoff sim signoff/intwake.toml rewake --corner tt,ss_cold,ff_hot` on commit c8cd593 with the bench added, gave 1.18 and 0.86 us at tt and ff_hot). | VOUT fell to near 0 V in the gap, but NB kept 0.29 V, drained only by MN1's subthreshold current, and the fall coupled SX, SY and PG below VSS. On the next rise MDY and MD took NB for a running core and drained SY and SX from the start, so MS did not pull PG down and the core crept up on its own. In a scratch deck of iref alone driven by that run's VOUT, VREF was 0.44 V 1 us after the RF returned, against 0.78 V from zero on the same VOUT. The ready timer waits for VREF, so READY came 0.45 us late. | A collapse reset in iref. NH holds VOUT's peak, an inverter powered from NH raises RZ once VOUT is near VSS, and RZ empties NB and returns SX, SY and PG to VSS until VOUT passes about 0.6 V on the next rise, so the start-up paths act as from zero (datasheet, section 3.1). |
 | An nfet on NB gated by the ready reset's RG (wakecmp) woke at 1.73 us after the 5 us gap at ss_cold, but on the second burst at tt VREF overshot by 15.7% and stood 4.8% high when READY rose (rewake bench at tt and ss_cold on a copy with that device and an RG port). | RG is cleared only as VOUT passes about 0.7 V, so NB was held at VSS while MS held PG low and the mirror ran at its full current, and SX, SY and PG still started below VSS. In scratch copies of that run with behavioural switches released at a VOUT of 0.3 V, a reset of NB alone overshot by 15.6% at tt, and one that also returned SX, SY and PG to VSS overshot by 0.7% and woke at 1.30 us, as from zero. | The reset returns all four nodes and is released by VOUT itself, inside iref (row above). |
 | The first collapse reset inside iref, with XMIP at 0.42 um and XMIN at 1 um (both L 0.5 um), woke at 1.73 us after the 5 us gap at ss_cold but at 2.23 us after a 2.3 us gap (rewake bench with a 2.3 us gap at ss_cold, on a copy with those sizes). | After a 0.85 V peak NH holds only about 0.5 V at ss_cold, so XMIP, with its gate on VOUT, conducted only once VOUT was within a few tens of mV of VSS. The 2.3 us gap reached that level only at its end, and RZ rose too late to empty NB. | XMIP at W 2 um and XMIN at L 2 um. RZ rises with VOUT near 0.15 V and falls only as VOUT passes about 0.6 V on the next rise, so NB is also emptied during the early rise. The wake after the 2.3 us gap came at 1.20, 1.75 and 1.06 us at tt, ss_cold and ff_hot (same bench on a copy with the cell as committed). |
-| After a 0.5 us burst at -10 dBm and a gap of 1.80 to 2.15 us, WAKE came 2.008 to 2.199 us after the RF returned at ss_cold, 2.083 us after 1.9 us and 2.199 us after 2.15 us (`make rewake-sweep`, the rewake bench at ss_cold with the gap stepped from 1 to 3 us, on commit 7abc395). | After the short burst NH holds only about 0.5 V, so the collapse reset rises only with VOUT below about 0.15 V and then needs some hundreds of ns. When the RF returned sooner, NB still held about 0.33 V; MDY and MD read that as a running core and stopped both start-up paths at once, SY stayed below MS's threshold and the core crept up on its own. In scratch runs of the whole macro with VOUT replayed from the 2.15 us run, NB held at VSS and SY at VOUT while VOUT rose to 0.5 V woke within 1.30 to 1.53 us at every gap, and NB held at VSS alone woke later than without a reset after gaps of 1 and 1.6 us. | A third start-up path that does not read NB: CKA holds SA near 0.8*VOUT on any rise, XMS2 pulls PG from it, and XMDZ stops it once VREF rises; VREF holds no charge over a gap (commit 26f1a19). The same sweep on that commit gave 1.580 to 1.868 us at every gap with no early WAKE pulse, 1.806 us after 1.9 us and 1.868 us after 2.15 us. |
+| After a 0.5 us burst at -10 dBm and a gap of 1.80 to 2.15 us, WAKE came 2.008 to 2.199 us after the RF returned at ss_cold, 2.083 us after 1.9 us and 2.199 us after 2.15 us (`make rewake-sweep`, the rewake bench at ss_cold with the gap stepped from 1 to 3 us, on commit 7abc395). | After the short burst NH holds only about 0.5 V, so the collapse reset rises only with VOUT below about 0.15 V and then needs some hundreds of ns. When the RF returned sooner, NB still held about 0.33 V; MDY and MD read that as a running core and stopped both start-up paths at once, SY stayed below MS's threshold and the core crept up on its own. In scratch runs of the whole macro with VOUT replayed from the 2.15 us run, NB held at VSS and SY at VOUT while VOUT rose to 0.5 V woke within 1.30 to 1.53 us after gaps of 1, 1.6 and 2.15 us, and NB held at VSS alone woke later than without a reset after gaps of 1 and 1.6 us. | A third start-up path that does not read NB: CKA holds SA near 0.8*VOUT on any rise, XMS2 pulls PG from it, and XMDZ stops it once VREF rises; VREF holds no charge over a gap (commit 26f1a19). The same sweep on that commit gave 1.580 to 1.868 us at every gap with no early WAKE pulse, 1.806 us after 1.9 us and 1.868 us after 2.15 us. |
 | Attempt: a stronger and earlier collapse reset (XMH at 40 um and XCH at 12 by 12 um for a higher held peak, XMIP at 8 um, XMIN regular, XMZN at 16 um) woke 1.787 us after a 2.15 us gap but 2.130 us after 1.9 us at ss_cold, and 1.828 us from zero (`signoff sim signoff/intwake.toml wake rewake_1u9 rewake_2u15 --corner ss_cold` on a copy of commit 7abc395 with that change). | The held peak rose by only about 20 mV, so RZ had reached about 0.19 V when the RF returned after 1.9 us. With about 0.5 V on hand at ss_cold no device empties NB in time, and the trip cannot move above about 0.15 V of VOUT. | Left out. |
 | Attempt: CKY four times larger, so that SY rises against MDY on a stale NB, woke 1.538 us after a 2.15 us gap but 2.081 us after 1.9 us at ss_cold, and from zero VREF overshot by 31.3% and stood 9.0% off its settled value at READY (same runs on a copy with that change). | A larger CKY moves the stop of MS to a higher NB, which the creeping core still reached after 1.9 us, and from zero state it holds the mirror at its full current for longer. | Left out. |
 | Attempt: MDY read from VREF in place of NB (W 50 um) woke 1.763 and 1.827 us after gaps of 1.9 and 2.15 us at ss_cold, but ref_startup read 1.091 us at ss_cold and vref_at_ready 9.1% at ff_hot, and t_wake from zero rose to 1.899 us at ss_cold (`signoff sim signoff/intwake.toml wake rewake_1u9 rewake_2u15 startup vref stab --corner tt,ss_cold,ff_hot` on a copy with that change). | VREF is a bandgap level while the lvt threshold moves by about 0.2 V over the corners, so a stop read from VREF came late at ss_cold and early at ff_hot. MS's stop needs MDY matched to MN1. | Left out. The added path XMS2 stops on VREF too, but is an eighth of MS's W/L, so its late stop at ss_cold moves VREF little. |
